@@ -2,7 +2,7 @@ div_ratio: divider counts with P stepping at the ends of its arrival window
 
 .include $ROOT/spice/divider.spice
 
-.param fck=2.45e9 early=10p late=11.9n
+.param fck=2.7e9 early=10p late=19.9n
 
 vdd VDD 0 pwl(0 0 1n {vdd})
 vhalf half 0 {vdd/2}
@@ -80,7 +80,7 @@ set num_threads=1
 * keep the default trtol, which the XSPICE devices would lower to 1
 set xtrtol=7
 save v(div) v(p5) v(half)
-tran 20p 243n uic
+tran 20p 222n uic
 
 * div rising edges: d0 at release, then one per count
 meas tran d1 when v(div)=v(half) rise=1
@@ -119,7 +119,7 @@ let count_errors = 0
 let counts_checked = 0
 let k = 0
 while k < 6
-  let cycles = (edges[k+1] - edges[k])*2.45e9
+  let cycles = (edges[k+1] - edges[k])*2.7e9
   let whole = floor(cycles + 0.5)
   let wanted = expect[k]
   echo count $&k: $&cycles cycles, $&wanted expected

@@ -2,6 +2,7 @@ set root [pwd]
 source [file join $root scripts sim.tcl]
 source [file join $root scripts edges.tcl]
 source [file join $root scripts mash.tcl]
+source [file join $root scripts snapshot.tcl]
 
 set mode [lindex $argv 0]
 if {$mode ni {int frac}} {
@@ -13,6 +14,17 @@ sim::require_signoff
 set vdd $env(SIGNOFF_VDD)
 set work $env(SIGNOFF_DIR)
 
+# Every run of the macro shares one maximum step, so trims and loop carry
+# the same trapezoidal error. LOOP_STEP_PS halves it for the recorded check.
+set step_ps 20
+if {[info exists env(LOOP_STEP_PS)]} {
+    set step_ps $env(LOOP_STEP_PS)
+    if {![string is double -strict $step_ps] || $step_ps <= 0} {
+        error "LOOP_STEP_PS '$step_ps' is not a positive number"
+    }
+}
+set step [expr {$step_ps * 1e-12}]
+
 # loop settings
 set fref 26e6
 set tref [expr {1.0 / $fref}]
@@ -23,58 +35,68 @@ set offset 2e6
 set vlow 0.40
 set vhigh [expr {$vdd - 0.40}]
 
-# first REF rising edge, divider release on edge 1, 40 cycles after it
-set tfirst 5e-9
-set release [expr {$tfirst + $tref}]
+# REF rises first at tfirst, the divider leaves reset on that edge and the
+# pfd is enabled on the falling edge after it, as the sequencer does after PRE
+set tfirst 1e-9
+set release $tfirst
+set enable [expr {$tfirst + $tref / 2}]
 set tstop [expr {$release + 40.5 * $tref}]
 
-# trim runs: pfd held off, divider held in reset, filter pre-charged
-set trim_stop 22e-9
-set trim_from 8e-9
+# band runs of the vco, bias and tank alone; the varactor bias settles in
+# about 150 ns after the oscillation starts
+set band_stop 200e-9
+set band_from 150e-9
 
-# The varactor bias VB sits about 17 mV lower once the tank runs than at the
-# operating point, and settles in about 50 ns. After the 2 us of PRE it has
-# long settled, so settle runs find it and every later run starts from it.
+# one settle run of the whole macro in the chosen band, then trims from its
+# snapshot with the divider running and the pfd held off
 set settle_stop 200e-9
-set settle_from 150e-9
-set bias_nodes {xtop.xvco.vb xtop.xvco.gp xtop.xvco.gn xtop.xvco.vm}
+set trim_stop 45e-9
+set trim_from 8e-9
+set kvco_span 0.020
 
 proc logic {level} {
     global vdd
     expr {$level ? $vdd : 0.0}
 }
 
-# deck around the analog top; body holds the run's own sources and analysis
-proc deck {path settings body} {
-    global root vdd tfirst tref env mode
-    set band [dict get $settings band]
-    set pcode [dict get $settings p]
-    set v0 [dict get $settings vstart]
-    set bias [dict get $settings bias]
-    set lines {}
-    lappend lines "aster-lock loop run" \
-        ".include $env(SIGNOFF_HEADER)" \
-        ".include $env(SIGNOFF_NETLIST)" \
-        ".include [file join $root spice tank_inductor.spice]" \
-        ".include [file join $root spice divider.spice]" \
-        ".include [file join $root spice aster_lock_analog.spice]"
+proc write_deck {path lines} {
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
 
-    lappend lines "" "* supply and reference current" \
+proc cpu_seconds {log} {
+    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> seconds]} {
+        error "no analysis time in the ngspice log"
+    }
+    return $seconds
+}
+
+set cpu {}
+proc note_cpu {name log} {
+    global cpu
+    dict set cpu $name [cpu_seconds $log]
+}
+
+# supply, reference current and the reference clock through a kit buffer
+proc bench_lines {ref_at} {
+    global env vdd tref
+    set half [expr {$tref / 2 - 100e-12}]
+    list "" "* supply and reference current" \
         "vdd vdd 0 $vdd" \
         "vss vss 0 0" \
         "iref_src irefm 0 10u" \
         "xirefd irefm irefm vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1" \
-        "xirefo iref irefm vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1"
-
-    # 26 MHz reference with real edges
-    set half [expr {$tref / 2 - 100e-12}]
-    lappend lines "" "* reference clock through a kit buffer" \
-        "vrefs refs 0 pulse(0 $vdd [expr {$tfirst - 50e-12}] 100p 100p $half $tref)" \
+        "xirefo iref irefm vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1" \
+        "" "* 26 MHz reference with real edges" \
+        "vrefs refs 0 pulse(0 $vdd [expr {$ref_at - 50e-12}] 100p 100p $half $tref)" \
         "rrefs refs refb 50" \
         "xrefb ref refb vdd vss sg13g2_buf_4"
+}
 
-    # static pins through 1 kOhm, which leaves the kit cells to the moving ones
-    lappend lines "" "* static pins"
+# static pins through 1 kOhm, which leaves the kit cells to the moving ones
+proc static_lines {band pcode} {
     set levels [dict create pd 0 fs 0 pre 0]
     foreach pin {band0 band1} bit {0 1} {
         dict set levels $pin [expr {($band >> $bit) & 1}]
@@ -84,188 +106,258 @@ proc deck {path settings body} {
             dict set levels p$bit [expr {($pcode >> $bit) & 1}]
         }
     }
+    set lines [list "" "* static pins"]
     dict for {pin level} $levels {
         lappend lines "v${pin}s ${pin}s 0 [logic $level]" "r${pin}s ${pin}s $pin 1k"
     }
+    return $lines
+}
 
+# deck of the whole macro; body holds the run's own sources and analysis
+proc macro_deck {path band pcode ref_at body} {
+    global env root
+    set lines [list "aster-lock loop run" \
+        ".include $env(SIGNOFF_HEADER)" \
+        ".include $env(SIGNOFF_NETLIST)" \
+        ".include [file join $root spice tank_inductor.spice]" \
+        ".include [file join $root spice divider.spice]" \
+        ".include [file join $root spice aster_lock_analog.spice]"]
+    lappend lines {*}[bench_lines $ref_at] {*}[static_lines $band $pcode]
     lappend lines "" "* macro, tank and output loads" \
         "xtop vdd vss iref ref pd band0 band1 p0 p1 p2 p3 p4 p5 fs pre rst en outp outn div lp ln aster_lock_analog" \
         "xtank lp ln tank_inductor" \
         "coutp outp 0 50f" \
         "coutn outn 0 50f" \
         "cdiv div 0 20f"
-
-    # filter pre-charged as after PRE, varactor bias as the running tank
-    # holds it, tank kicked by 160 fC since the operating point is balanced.
-    # An .ic on the tank nodes would charge the varactor coupling capacitors
-    # to a wrong common mode that takes hundreds of ns to leak away.
-    lappend lines "" "* initial state" \
-        ".ic v(xtop.vf)=$v0 v(xtop.xlf.plate)=$v0 v(xtop.vctrl)=$v0" \
-        "ikick lp ln pulse(0 2m 0 20p 20p 60p 1)"
-    dict for {node level} $bias {
-        lappend lines ".ic v($node)=$level"
-    }
-
-    # ngspice's default reltol with trapezoidal steps of up to 20 ps keeps a
-    # 1.6 us run of the whole macro near an hour of CPU. Trim and loop runs
-    # share these settings, so their VCO frequencies agree.
-    lappend lines "" ".option reltol=1e-3 method=trap"
+    # ngspice's trapezoidal rule with reltol 2e-3 keeps a 1.6 us run of the
+    # whole macro under 45 minutes of CPU
+    lappend lines "" ".option reltol=2e-3 method=trap klu"
     lappend lines {*}$body ".end"
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
+    write_deck $path $lines
 }
 
-# one trim run per band and control voltage; returns the tank frequency
-proc trim_deck {name band vstart {stop ""}} {
-    global work trim_stop bias_nodes settled
-    if {$stop eq ""} {
-        set stop $trim_stop
-        set bias $settled
-        set saved {}
-    } else {
-        set bias {}
-        set saved [lmap node $bias_nodes {string cat "v($node)"}]
-    }
+proc hold_lines {rst en} {
+    list "" "* divider reset and pfd enable" \
+        "vrsts rsts 0 $rst" "xrstb rst rsts vdd vss sg13g2_buf_1" \
+        "vens ens 0 $en" "xenb en ens vdd vss sg13g2_buf_1"
+}
+
+proc step_pwl {from to at} {
+    return "pwl(0 $from [expr {$at + 200e-12}] $from [expr {$at + 300e-12}] $to)"
+}
+
+# vco, bias and tank alone at one band and control voltage
+proc band_deck {name band vctrl} {
+    global env root work vdd step band_stop
     set dir [file join $work $name]
     file mkdir $dir
-    set body [list "" "* pfd off and divider in reset" \
-        "vrsts rsts 0 [logic 1]" "xrstb rst rsts vdd vss sg13g2_buf_1" \
-        "vens ens 0 0" "xenb en ens vdd vss sg13g2_buf_1" \
+    set lines [list "aster-lock band run" \
+        ".include $env(SIGNOFF_HEADER)" \
+        ".include $env(SIGNOFF_NETLIST)" \
+        ".include [file join $root spice tank_inductor.spice]" \
+        "" "* supply and reference current" \
+        "vdd vdd 0 $vdd" \
+        "iref_src irefm 0 10u" \
+        "xirefd irefm irefm vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1" \
+        "xirefo iref irefm vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1" \
+        "" "* bias and vco as in the analog top, filter as a source behind R2" \
+        "rpd pd 0 1k" "rfs fs 0 1k" "rpre pre 0 1k" \
+        "rb0 band0 [expr {$band & 1 ? "vdd" : "0"}] 1k" \
+        "rb1 band1 [expr {$band & 2 ? "vdd" : "0"}] 1k" \
+        "xbias iref pd fs pre vbp vcp vbn vcn vbt vmid vddd vddb vdd 0 bias" \
+        "vctl vcs 0 $vctrl" "rctl vcs vctrl 1.36k" \
+        "xvco vctrl band0 band1 pd vbt outp outn ck lp ln vdd vddb 0 vco" \
+        "xtank lp ln tank_inductor" \
+        "coutp outp 0 50f" "coutn outn 0 50f" \
+        "" "* first divider cell as the clock load, held in reset" \
+        "rrst rst vddd 1k" "rp0 p0 0 1k" "rmod1 mod1 vddd 1k" \
+        "xcell1 ck mod1 p0 ck1 mod0 rst vddd 0 div23" \
+        "cck1 ck1 0 10f" "cmod0 mod0 0 2f" \
+        "ikick lp ln pulse(0 2m 0 20p 20p 60p 1)" \
+        ".option reltol=2e-3 method=trap" \
         ".control" \
         "set num_threads=1" \
-        "save v(lp) v(ln) $saved" \
-        "tran 20p $stop" \
+        "save v(lp) v(ln)" \
+        "tran $step $band_stop" \
         "let vt = v(lp) - v(ln)" \
         "set wr_singlescale" "set wr_vecnames" \
-        "wrdata tank.txt vt $saved" \
-        ".endc"]
-    deck [file join $dir run.sp] [dict create band $band p 30 vstart $vstart bias $bias] $body
-    return [file join $dir run.sp]
+        "wrdata tank.txt vt" \
+        "rusage time" \
+        ".endc" ".end"]
+    write_deck [file join $dir run.sp] $lines
 }
 
-proc tank_frequency {deckpath from to} {
-    set table [sim::read_table [file join [file dirname $deckpath] tank.txt]]
-    set rise [edges::crossings [sim::column $table time] [sim::column $table vt] 0.0 rise]
+proc tank_frequency {deckpath file column from to} {
+    set table [sim::read_table [file join [file dirname $deckpath] $file]]
+    set rise [edges::crossings [sim::column $table time] [sim::column $table $column] 0.0 rise]
     edges::mean_frequency $rise $from $to
-}
-
-proc trim_frequencies {runs} {
-    global trim_from trim_stop
-    set decks {}
-    foreach run $runs {
-        lappend decks [trim_deck {*}$run]
-    }
-    sim::run_all $decks
-    set result {}
-    foreach path $decks {
-        lappend result [tank_frequency $path $trim_from $trim_stop]
-    }
-    return $result
 }
 
 proc clamp {v low high} {
     expr {min(max($v, $low), $high)}
 }
 
-# band search at mid-range from settle runs, which also give the varactor bias
-set vmid [expr {($vlow + $vhigh) / 2}]
+# band choice from two control points a band
+set points [list [expr {$vlow + ($vhigh - $vlow) / 3}] [expr {$vlow + 2 * ($vhigh - $vlow) / 3}]]
 set decks {}
 foreach b {0 1 2 3} {
-    lappend decks [trim_deck settle_b$b $b $vmid $settle_stop]
-}
-sim::run_all $decks
-set band 0
-set best ""
-foreach b {0 1 2 3} path $decks {
-    set f [tank_frequency $path $settle_from $settle_stop]
-    lappend fmid $f
-    set table [sim::read_table [file join [file dirname $path] tank.txt]]
-    set levels {}
-    foreach node $bias_nodes {
-        dict set levels $node [format %.4f [edges::time_average [sim::column $table time] \
-            [sim::column $table v($node)] $settle_from $settle_stop]]
+    foreach v $points index {0 1} {
+        lappend decks [band_deck band_b${b}_$index $b $v]
     }
-    set bias_of($b) $levels
-    puts stderr [format "band %d at %.3f V: %.2f MHz, settled bias %s" $b $vmid [expr {$f / 1e6}] $levels]
-    if {$best eq "" || abs($f - $target) < $best} {
-        set best [expr {abs($f - $target)}]
+}
+set logs [sim::run_all $decks]
+set band ""
+set centre [expr {($vlow + $vhigh) / 2}]
+set band_seconds 0.0
+foreach log $logs {
+    set band_seconds [expr {$band_seconds + [cpu_seconds $log]}]
+}
+dict set cpu band $band_seconds
+foreach b {0 1 2 3} {
+    set f0 [tank_frequency [lindex $decks [expr {2 * $b}]] tank.txt vt $band_from $band_stop]
+    set f1 [tank_frequency [lindex $decks [expr {2 * $b + 1}]] tank.txt vt $band_from $band_stop]
+    lassign $points v0 v1
+    if {$f1 <= $f0} {
+        error "band $b does not rise from $v0 V to $v1 V ($f0 and $f1 Hz)"
+    }
+    set estimate [expr {$v0 + ($target - $f0) * ($v1 - $v0) / ($f1 - $f0)}]
+    puts stderr [format "band %d alone: %.2f MHz at %.3f V, %.2f MHz at %.3f V, target at %.3f V" \
+        $b [expr {$f0 / 1e6}] $v0 [expr {$f1 / 1e6}] $v1 $estimate]
+    if {$band eq "" || abs($estimate - $centre) < abs($vestimate - $centre)} {
         set band $b
+        set vestimate $estimate
     }
 }
-set settled $bias_of($band)
+if {$vestimate < $vlow || $vestimate > $vhigh} {
+    error "no band reaches [expr {$target / 1e6}] MHz inside $vlow to $vhigh V (best $vestimate V in band $band)"
+}
 
-# Newton steps on a slope taken over at least 50 mV. A trim run reads the
-# frequency to about 1 MHz, so a slope from points a few mV apart is noise.
-set va $vmid
-set fa [lindex $fmid $band]
-set step [expr {($target - $fa) / 600e6}]
-if {abs($step) < 0.05} {
-    set step [expr {$step < 0 ? -0.05 : 0.05}]
+# Nodes that a start voltage moves: the filter nets and the inner nodes of
+# the MIM capacitors on them and on the vco's control port. They move by one
+# step from the snapshot, which keeps their settled differences, since
+# leakage through R1 and R2 leaves VF and VCTRL a few mV off the plate.
+set netlist [sim::slurp $env(SIGNOFF_NETLIST)]
+set filter_nodes {xtop.vf xtop.vctrl xtop.xlf.plate}
+foreach node [snapshot::cap_nodes $netlist loop_filter {VF PLATE VCTRL}] {
+    lappend filter_nodes xtop.xlf.$node
 }
-set vb [clamp [expr {$va + $step}] $vlow $vhigh]
-set fb [lindex [trim_frequencies [list [list trim_s0 $band $vb]]] 0]
-if {$fb == $fa} {
-    error "the VCO does not tune between $va V and $vb V"
+foreach node [snapshot::cap_nodes $netlist vco {VCTRL}] {
+    lappend filter_nodes xtop.xvco.$node
 }
+
+# settle run of the whole macro; its last nanosecond holds every node
+set dir [file join $work settle]
+file mkdir $dir
+set body [hold_lines [logic 1] 0]
+lappend body "" "* filter at the estimate, tank kicked" \
+    ".ic v(xtop.vf)=$vestimate v(xtop.xlf.plate)=$vestimate v(xtop.vctrl)=$vestimate" \
+    "ikick lp ln pulse(0 2m 0 20p 20p 60p 1)" \
+    ".control" \
+    "set num_threads=1" \
+    "save all" \
+    "tran $step $settle_stop [expr {$settle_stop - 1e-9}]" \
+    "set filetype=ascii" \
+    "write snap.raw all" \
+    "rusage time" \
+    ".endc"
+set settle_deck [macro_deck [file join $dir run.sp] $band 30 [expr {2 * $settle_stop}] $body]
+note_cpu settle [sim::run $settle_deck]
+set state [snapshot::state [snapshot::read_raw [file join $dir snap.raw]] lp xtank.mid]
+
+# the settled state with the filter moved so that its plate sits at a level
+proc start_lines {level} {
+    global state filter_nodes
+    set step [expr {$level - [dict get $state xtop.xlf.plate]}]
+    snapshot::ic_lines [snapshot::shift $state $filter_nodes $step]
+}
+
+# trim runs from the snapshot, the filter at vctrl
+proc trim_deck {name vctrl} {
+    global work band release trim_stop step tfirst vdd
+    set dir [file join $work $name]
+    file mkdir $dir
+    set body [hold_lines [step_pwl $vdd 0 $release] 0]
+    lappend body "" "* settled start" {*}[start_lines $vctrl] \
+        ".control" \
+        "set num_threads=1" \
+        "save v(lp) v(ln)" \
+        "tran $step $trim_stop" \
+        "let vt = v(lp) - v(ln)" \
+        "set wr_singlescale" "set wr_vecnames" \
+        "wrdata tank.txt vt" \
+        "rusage time" \
+        ".endc"
+    macro_deck [file join $dir run.sp] $band 30 $tfirst $body
+}
+
+proc trim_round {round names voltages} {
+    global trim_from trim_stop cpu
+    set decks [lmap name $names v $voltages {trim_deck $name $v}]
+    set logs [sim::run_all $decks]
+    set seconds 0.0
+    foreach log $logs {
+        set seconds [expr {$seconds + [cpu_seconds $log]}]
+    }
+    dict set cpu $round $seconds
+    lmap path $decks {tank_frequency $path tank.txt vt $trim_from $trim_stop}
+}
+
+# local slope over 20 mV around the estimate, and the target from it
+set va [expr {$vestimate - $kvco_span / 2}]
+set vb [expr {$vestimate + $kvco_span / 2}]
+lassign [trim_round trim_slope {trim_a trim_b} [list $va $vb]] fa fb
 set kvco [expr {($fb - $fa) / ($vb - $va)}]
 if {$kvco <= 0} {
-    error "the VCO frequency falls from $va V to $vb V"
+    error "the VCO frequency falls from $va V to $vb V ($fa and $fb Hz)"
 }
-set vtarget [expr {abs($fb - $target) < abs($fa - $target)
-    ? $vb + ($target - $fb) / $kvco : $va + ($target - $fa) / $kvco}]
-set vtarget [clamp $vtarget $vlow $vhigh]
-set ftarget [lindex [trim_frequencies [list [list trim_s1 $band $vtarget]]] 0]
-if {abs($ftarget - $target) > 1e6} {
-    set vtarget [clamp [expr {$vtarget + ($target - $ftarget) / $kvco}] $vlow $vhigh]
-    set ftarget [lindex [trim_frequencies [list [list trim_s2 $band $vtarget]]] 0]
-}
-puts stderr [format "band %d, target %.4f MHz at %.4f V (%.4f MHz), kvco %.1f MHz/V" \
-    $band [expr {$target / 1e6}] $vtarget [expr {$ftarget / 1e6}] [expr {$kvco / 1e6}]]
-if {abs($ftarget - $target) > 2e6} {
-    error "no band reaches [expr {$target / 1e6}] MHz inside $vlow to $vhigh V"
-}
+set vtarget [clamp [expr {$va + ($target - $fa) / $kvco}] $vlow $vhigh]
+puts stderr [format "band %d, %.4f MHz at %.4f V, %.4f MHz at %.4f V, local kvco %.1f MHz/V, target at %.4f V" \
+    $band [expr {$fa / 1e6}] $va [expr {$fb / 1e6}] $vb [expr {$kvco / 1e6}] $vtarget]
 
 # start points 2 MHz off, measured
 set signs [expr {$mode eq "int" ? {1 -1} : {1}}]
-set runs {}
+proc sign_name {sign} {
+    expr {$sign > 0 ? "p" : "n"}
+}
 foreach sign $signs {
     set vstart($sign) [expr {$vtarget + $sign * $offset / $kvco}]
-    lappend runs [list trim_start[expr {$sign > 0 ? "p" : "n"}] $band $vstart($sign)]
 }
-foreach sign $signs f [trim_frequencies $runs] {
+set measured [trim_round trim_start [lmap sign $signs {string cat trim_start_[sign_name $sign]}] \
+    [lmap sign $signs {set vstart($sign)}]]
+foreach sign $signs f $measured {
     set fstart($sign) $f
     puts stderr [format "start %+d: %.4f V, %.4f MHz" $sign $vstart($sign) [expr {$f / 1e6}]]
 }
 
-# one correction where the tuning curve bends the start more than 25% off
-set runs {}
+# one correction where the start lies more than 25% off its offset
+set again {}
 foreach sign $signs {
     set error [expr {$fstart($sign) - $target - $sign * $offset}]
     if {abs($error) > 0.25 * $offset} {
         set vstart($sign) [expr {$vstart($sign) - $error / $kvco}]
-        lappend runs [list trim_again[expr {$sign > 0 ? "p" : "n"}] $band $vstart($sign)]
         lappend again $sign
     }
 }
-if {[llength $runs] > 0} {
-    foreach sign $again f [trim_frequencies $runs] {
+if {[llength $again] > 0} {
+    set measured [trim_round trim_again [lmap sign $again {string cat trim_again_[sign_name $sign]}] \
+        [lmap sign $again {set vstart($sign)}]]
+    foreach sign $again f $measured {
         set fstart($sign) $f
         puts stderr [format "start %+d again: %.4f V, %.4f MHz" $sign $vstart($sign) [expr {$f / 1e6}]]
     }
 }
+foreach sign $signs {
+    if {abs($fstart($sign) - $target - $sign * $offset) > 0.5 * $offset} {
+        error "start $sign lies [expr {($fstart($sign) - $target) / 1e6}] MHz from the target, not 2 MHz"
+    }
+}
 
-# loop runs from the pre-charged filter
+# loop runs from the snapshot, the filter pre-charged to the start
 proc loop_deck {name sign} {
-    global work band vstart mode release tref tstop vdd nint frac root settled
+    global work band vstart mode release enable tstop vdd nint frac root step tfirst
     set dir [file join $work $name]
     file mkdir $dir
-    set enable [expr {$release + $tref / 2}]
-    set body [list "" "* divider and pfd released as after PRE" \
-        "vrsts rsts 0 pwl(0 $vdd [expr {$release + 200e-12}] $vdd [expr {$release + 300e-12}] 0)" \
-        "xrstb rst rsts vdd vss sg13g2_buf_1" \
-        "vens ens 0 pwl(0 0 [expr {$enable + 200e-12}] 0 [expr {$enable + 300e-12}] $vdd)" \
-        "xenb en ens vdd vss sg13g2_buf_1"]
+    set body [hold_lines [step_pwl $vdd 0 $release] [step_pwl 0 $vdd $enable]]
     if {$mode eq "frac"} {
         set text [sim::slurp [file join $root spice mash_cosim.spice]]
         lappend body "" "* modulator on DIV through d_cosim" \
@@ -275,12 +367,13 @@ proc loop_deck {name sign} {
     } else {
         set pcode [expr {$nint - 64}]
     }
+    lappend body "" "* settled start" {*}[start_lines $vstart($sign)]
     # d_cosim would lower trtol to 1 and triple the run time
     lappend body ".control" \
         "set num_threads=1" \
         "set xtrtol=7" \
         "save v(lp) v(ln) v(ref) v(div) v(xtop.vctrl) i(vdd)" \
-        "tran 20p $tstop" \
+        "tran $step $tstop" \
         "let vt = v(lp) - v(ln)" \
         "let vref = v(ref)" \
         "let vdiv = v(div)" \
@@ -290,14 +383,10 @@ proc loop_deck {name sign} {
         "wrdata loop.txt vt vref vdiv idd vctrl" \
         "rusage time" \
         ".endc"
-    deck [file join $dir run.sp] [dict create band $band p $pcode vstart $vstart($sign) bias $settled] $body
-    return [file join $dir run.sp]
+    macro_deck [file join $dir run.sp] $band $pcode $tfirst $body
 }
 
-set decks {}
-foreach sign $signs {
-    lappend decks [loop_deck loop_[expr {$sign > 0 ? "p" : "n"}] $sign]
-}
+set decks [lmap sign $signs {loop_deck loop_[sign_name $sign] $sign}]
 # The Icarus shim reports a time reversal when ngspice rejects a step just
 # after a DIV edge. The counts below are checked against the modulator's own
 # sequence instead, which catches a lost or doubled update of P.
@@ -311,7 +400,9 @@ set logs [sim::run_all $decks $tolerated]
 set worst_phase 0.0
 set worst_pull 0.0
 set worst_counts 0
+set worst_ripple 0.0
 foreach sign $signs path $decks log $logs {
+    note_cpu loop_[sign_name $sign] $log
     set table [sim::read_table [file join [file dirname $path] loop.txt]]
     set time [sim::column $table time]
     set threshold [expr {$vdd / 2}]
@@ -345,26 +436,17 @@ foreach sign $signs path $decks log $logs {
     set to [lindex $window end]
     set fend [edges::mean_frequency $tank $from $to]
     set pull [edges::pull_ratio $fend $target $fstart($sign)]
-    set current 0.0
-    set span 0.0
-    set previous ""
-    foreach t $time i [sim::column $table idd] {
-        if {$t >= $from && $t <= $to} {
-            if {$previous ne ""} {
-                set current [expr {$current + ($t - [lindex $previous 0]) * ($i + [lindex $previous 1]) / 2}]
-                set span [expr {$span + $t - [lindex $previous 0]}]
-            }
-            set previous [list $t $i]
-        }
-    }
-    set power [expr {$vdd * $current / $span}]
-    regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> seconds
-    puts stderr [format "start %+d: phase error %.3f ns, end %.4f MHz, pull %.3f, power %.2f mW, %d of %d counts wrong, %s s" \
-        $sign [expr {$phase * 1e9}] [expr {$fend / 1e6}] $pull [expr {$power * 1e3}] $miscounts [llength $counts] $seconds]
+    set power [expr {$vdd * [edges::time_average $time [sim::column $table idd] $from $to]}]
+    # control ripple between pump events, from 5 to 15 ns after the last REF edge
+    set ripple [edges::peak_to_peak $time [sim::column $table vctrl] \
+        [expr {[lindex $window end] + 5e-9}] [expr {[lindex $window end] + 15e-9}]]
+    puts stderr [format "start %+d: phase error %.3f ns, end %.4f MHz, pull %.3f, power %.2f mW, %d of %d counts wrong, ripple %.2f mV, %s s" \
+        $sign [expr {$phase * 1e9}] [expr {$fend / 1e6}] $pull [expr {$power * 1e3}] $miscounts [llength $counts] \
+        [expr {$ripple * 1e3}] [dict get $cpu loop_[sign_name $sign]]]
     set worst_phase [expr {max($worst_phase, $phase)}]
     set worst_pull [expr {max($worst_pull, $pull)}]
     set worst_counts [expr {max($worst_counts, $miscounts)}]
-    set cpu($sign) $seconds
+    set worst_ripple [expr {max($worst_ripple, $ripple)}]
 }
 
 puts "phase_error_ns = [format %.4f [expr {$worst_phase * 1e9}]]"
@@ -373,10 +455,17 @@ puts "count_errors = $worst_counts"
 puts "band = $band"
 puts "vtarget_v = [format %.4f $vtarget]"
 puts "kvco_mhz_per_v = [format %.1f [expr {$kvco / 1e6}]]"
+puts "vctrl_ripple_mv = [format %.3f [expr {$worst_ripple * 1e3}]]"
+puts "step_ps = $step_ps"
 foreach sign $signs {
-    puts "start_offset_mhz_[expr {$sign > 0 ? "p" : "n"}] = [format %.3f [expr {($fstart($sign) - $target) / 1e6}]]"
-    puts "cpu_s_[expr {$sign > 0 ? "p" : "n"}] = $cpu($sign)"
+    puts "start_offset_mhz_[sign_name $sign] = [format %.3f [expr {($fstart($sign) - $target) / 1e6}]]"
 }
 if {$mode eq "frac"} {
     puts "power_mw = [format %.3f [expr {$power * 1e3}]]"
 }
+set total 0.0
+dict for {name seconds} $cpu {
+    puts "cpu_s_$name = [format %.1f $seconds]"
+    set total [expr {$total + $seconds}]
+}
+puts "cpu_s_total = [format %.1f $total]"

@@ -6,16 +6,51 @@ sim::require_signoff
 set vdd $env(SIGNOFF_VDD)
 set work $env(SIGNOFF_DIR)
 
+# nodes this bench reads: the tank and the divider clock are bench nets on
+# the vco's ports, the pump source drops are inner nodes of the pump
+set tank_plus lp
+set tank_minus ln
+set clock ck
+set pump_up_source xcp.sup
+set pump_down_source xcp.sdn
+
 # PD falls at 100 ns, FS high for 0.5 us after it, PRE for 2 us
 set release 100e-9
 set fs_end [expr {$release + 0.5e-6}]
 set pre_end [expr {$release + 2.0e-6}]
 
-# The pump run holds no VCO and takes long steps to 2.6 us. The VCO run
-# carries the tank to 1.5 us, which its tail and control line reach well
-# before, so neither run has to follow the tank for the whole sequence.
-set pump_stop 2.6e-6
+# The pump run holds no VCO and takes long steps. The VCO run carries the
+# tank to 1.5 us, which its tail and control line reach well before, so no
+# run has to follow the tank for the whole sequence.
 set vco_stop 1.5e-6
+
+# Final values come from settled runs with PD, FS and PRE low. The gate
+# lines settle through 60 kOhm into about 47 pF (2.8 us) once FS ends, so
+# the pump run goes on to 20 us, 6.9 time constants after FS, and its last
+# 0.2 us give the final currents. An operating point with PD low failed at
+# slow_cold. The vco's final swing comes from a run kicked at its operating
+# point with PD low and the filter at the level PRE leaves, over its last
+# 50 ns.
+set pump_stop 20e-6
+set pump_final_from [expr {$pump_stop - 0.2e-6}]
+set final_stop 400e-9
+set final_from 350e-9
+
+# divider clock duty at VDD/2 over windows of 5 ns, within 45 to 55%
+set duty_width 5e-9
+set duty_low 0.45
+set duty_high 0.55
+
+set cpu 0.0
+
+proc cpu_of {log} {
+    global cpu
+    set times [regexp -all -inline {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log]
+    if {[llength $times] == 0} {
+        error "no analysis time in the log"
+    }
+    set cpu [expr {$cpu + [lindex $times end]}]
+}
 
 proc edge {level at} {
     global vdd
@@ -24,8 +59,21 @@ proc edge {level at} {
     return "pwl(0 $start $at $start [expr {$at + 100e-12}] $end)"
 }
 
-proc deck {name body} {
-    global env root vdd release fs_end pre_end
+# the sequence, or PD, FS and PRE held low
+proc controls {sequence} {
+    global vdd release fs_end pre_end
+    if {!$sequence} {
+        return [list "vpds pds 0 0" "vfss fss 0 0" "vpres pres 0 0"]
+    }
+    set rise [expr {$release + 100e-12}]
+    return [list \
+        "vpds pds 0 pwl(0 $vdd $release $vdd $rise 0)" \
+        "vfss fss 0 pwl(0 0 $release 0 $rise $vdd $fs_end $vdd [expr {$fs_end + 100e-12}] 0)" \
+        "vpres pres 0 pwl(0 0 $release 0 $rise $vdd $pre_end $vdd [expr {$pre_end + 100e-12}] 0)"]
+}
+
+proc deck {name sequence body} {
+    global env root vdd
     set dir [file join $::work $name]
     file mkdir $dir
     set lines [list "aster-lock wake-up, $name" \
@@ -37,11 +85,9 @@ proc deck {name body} {
         "xirefd irefm irefm vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1" \
         "xirefo iref irefm vdd vdd sg13_lv_pmos w=4u l=2u ng=1 m=1" \
         "" "* sequence through kit buffers" \
-        "vpds pds 0 pwl(0 $vdd $release $vdd [expr {$release + 100e-12}] 0)" \
+        {*}[controls $sequence] \
         "xpdb pd pds vdd 0 sg13g2_buf_1" \
-        "vfss fss 0 pwl(0 0 $release 0 [expr {$release + 100e-12}] $vdd $fs_end $vdd [expr {$fs_end + 100e-12}] 0)" \
         "xfsb fs fss vdd 0 sg13g2_buf_1" \
-        "vpres pres 0 pwl(0 0 $release 0 [expr {$release + 100e-12}] $vdd $pre_end $vdd [expr {$pre_end + 100e-12}] 0)" \
         "xpreb pre pres vdd 0 sg13g2_buf_1" \
         "" "* blocks as in the analog top" \
         "xbias iref pd fs pre vbp vcp vbn vcn vbt vmid vddd vddb vdd 0 bias" \
@@ -55,76 +101,123 @@ proc deck {name body} {
     return $path
 }
 
-# pump run: pfd held in reset by EN, its outputs steer both sources to the dumps
-set pump [deck pump [list \
+# pump: pfd held in reset by EN, its outputs steer both sources to the dumps
+set pump_load [list \
     "vrefs refs 0 0" "rref refs ref 50" \
     "rdiv div 0 1k" \
     "vens ens 0 0" "ren ens en 1k" \
     "xpfd ref div en pd up upb dn dnb vdd vddd 0 pfd" \
-    "rloadd vddd 0 100k" "rloadb vddb 0 100k" \
+    "rloadd vddd 0 100k" "rloadb vddb 0 100k"]
+set pump [deck pump 1 [list {*}$pump_load \
     ".control" \
     "set num_threads=1" \
-    "save v(vdd) v(xcp.sup) v(xcp.sdn)" \
+    "save v(vdd) v($pump_up_source) v($pump_down_source) v(vctrl)" \
     "tran 2n $pump_stop 0 2n" \
-    "let iup = v(vdd) - v(xcp.sup)" \
-    "let idn = v(xcp.sdn)" \
+    "let iup = v(vdd) - v($pump_up_source)" \
+    "let idn = v($pump_down_source)" \
+    "let vc = v(vctrl)" \
     "set wr_singlescale" "set wr_vecnames" \
-    "wrdata pump.txt iup idn" \
+    "wrdata pump.txt iup idn vc" \
+    "rusage time" \
     ".endc"]]
 
-# vco run: band code 2, the first divider cell held in reset as the clock load
-set vco [deck vco [list \
-    ".include [file join $root spice tank_inductor.spice]" \
-    "rup up 0 1k" "rupb upb vdd 1k" "rdn dn 0 1k" "rdnb dnb vdd 1k" \
-    "rb0 band0 0 1k" "rb1 band1 vdd 1k" \
-    "xvco vctrl band0 band1 pd vbt outp outn ck lp ln vdd vddb 0 vco" \
-    "xtank lp ln tank_inductor" \
-    "coutp outp 0 50f" "coutn outn 0 50f" \
-    "rrst rst vddd 1k" "rp0 p0 0 1k" \
-    "xcell1 ck mod1 p0 ck1 mod0 rst vddd 0 div23" \
-    "rmod1 mod1 vddd 1k" "cck1 ck1 0 10f" "cmod0 mod0 0 2f" \
-    ".option reltol=1e-3 method=trap" \
-    ".ic v(lp)=[expr {$vdd / 2 + 0.05}] v(ln)=[expr {$vdd / 2 - 0.05}]" \
+# vco: band code 2, the first divider cell held in reset as the clock load
+proc vco_load {} {
+    global root
+    return [list \
+        ".include [file join $root spice tank_inductor.spice]" \
+        "rup up 0 1k" "rupb upb vdd 1k" "rdn dn 0 1k" "rdnb dnb vdd 1k" \
+        "rb0 band0 0 1k" "rb1 band1 vdd 1k" \
+        "xvco vctrl band0 band1 pd vbt outp outn $::clock $::tank_plus $::tank_minus vdd vddb 0 vco" \
+        "xtank $::tank_plus $::tank_minus tank_inductor" \
+        "coutp outp 0 50f" "coutn outn 0 50f" \
+        "rrst rst vddd 1k" "rp0 p0 0 1k" \
+        "xcell1 $::clock mod1 p0 ck1 mod0 rst vddd 0 div23" \
+        "rmod1 mod1 vddd 1k" "cck1 ck1 0 10f" "cmod0 mod0 0 2f" \
+        ".option reltol=1e-3 method=trap"]
+}
+cpu_of [sim::run $pump]
+
+# pump table, and the control level that PRE holds just before it ends
+set pump_table [sim::read_table [file join [file dirname $pump] pump.txt]]
+set pump_time [sim::column $pump_table time]
+set vpre [edges::time_average $pump_time [sim::column $pump_table vc] [expr {$pre_end - 0.1e-6}] $pre_end]
+
+set saved "v($tank_plus) v($tank_minus) v($clock)"
+set vco [deck vco 1 [list {*}[vco_load] \
+    ".ic v($tank_plus)=[expr {$vdd / 2 + 0.05}] v($tank_minus)=[expr {$vdd / 2 - 0.05}]" \
     ".control" \
     "set num_threads=1" \
-    "save v(lp) v(ln)" \
+    "save $saved" \
     "tran 20p $vco_stop" \
-    "let vt = v(lp) - v(ln)" \
+    "let vt = v($tank_plus) - v($tank_minus)" \
+    "let vck = v($clock)" \
     "set wr_singlescale" "set wr_vecnames" \
-    "wrdata vco.txt vt" \
+    "wrdata vco.txt vt vck" \
+    "rusage time" \
     ".endc"]]
-
-sim::run_all [list $pump $vco]
+set vco_final [deck vco_final 0 [list {*}[vco_load] \
+    ".ic v(vf)=$vpre v(vctrl)=$vpre v(xlf.plate)=$vpre" \
+    "ikick $tank_plus $tank_minus pulse(0 2m 0 20p 20p 60p 1)" \
+    ".control" \
+    "set num_threads=1" \
+    "save $saved" \
+    "tran 20p $final_stop" \
+    "let vt = v($tank_plus) - v($tank_minus)" \
+    "let vck = v($clock)" \
+    "set wr_singlescale" "set wr_vecnames" \
+    "wrdata vco.txt vt vck" \
+    "rusage time" \
+    ".endc"]]
+foreach log [sim::run_all [list $vco $vco_final]] {
+    cpu_of $log
+}
 
 # pump sources within 5% of their final currents, read as degeneration drops
-set table [sim::read_table [file join [file dirname $pump] pump.txt]]
-set time [sim::column $table time]
 set t_pump $release
 foreach name {iup idn} {
-    set values [sim::column $table $name]
-    set tail {}
-    foreach t $time v $values {
-        if {$t >= $pump_stop - 0.2e-6} {
-            lappend tail $v
-        }
-    }
-    set final [expr {[tcl::mathop::+ {*}$tail] / [llength $tail]}]
+    set values [sim::column $pump_table $name]
+    set final [edges::time_average $pump_time $values $pump_final_from $pump_stop]
     if {$final < 0.02} {
         error "pump source $name drops only $final V at the end of the run"
     }
-    set t_pump [expr {max($t_pump, [edges::settle_time $time $values $final 0.95 1.05])}]
+    set t_pump [expr {max($t_pump, [edges::settle_time $pump_time $values $final 0.95 1.05])}]
 }
 
 # vco swing within 90% of its final value, from 10 ns windows
-set table [sim::read_table [file join [file dirname $vco] vco.txt]]
-lassign [edges::window_swing [sim::column $table time] [sim::column $table vt] $release $vco_stop 10e-9] ends swings
-set final [lindex $swings end]
+set final_table [sim::read_table [file join [file dirname $vco_final] vco.txt]]
+set final_time [sim::column $final_table time]
+lassign [edges::window_swing $final_time [sim::column $final_table vt] $final_from $final_stop 10e-9] ends swings
+set final [expr {[tcl::mathop::+ {*}$swings] / [llength $swings]}]
+set spread [expr {([tcl::mathfunc::max {*}$swings] - [tcl::mathfunc::min {*}$swings]) / $final}]
 if {$final < 0.1} {
-    error "vco swing of $final V at the end of the run"
+    error "vco swing of $final V at the end of the settled run"
 }
+if {$spread > 0.02} {
+    error "vco swing still moves by [format %.1f [expr {$spread * 100}]]% at the end of the settled run"
+}
+set vco_table [sim::read_table [file join [file dirname $vco] vco.txt]]
+set vco_time [sim::column $vco_table time]
+lassign [edges::window_swing $vco_time [sim::column $vco_table vt] $release $vco_stop 10e-9] ends swings
 set t_vco [edges::settle_time $ends $swings $final 0.9 1e9]
+puts stderr [format "vco swing %.3f V settled, %.3f V at the end of the sequence run" $final [lindex $swings end]]
 
-puts "t_wake_us = [format %.4f [expr {(max($t_pump, $t_vco) - $release) * 1e6}]]"
+# divider clock duty from PD release
+set threshold [expr {$vdd / 2}]
+lassign [edges::window_duty $final_time [sim::column $final_table vck] $threshold $final_from $final_stop $duty_width] ends duties
+set duty_final [expr {[tcl::mathop::+ {*}$duties] / [llength $duties]}]
+lassign [edges::window_duty $vco_time [sim::column $vco_table vck] $threshold $release $vco_stop $duty_width] ends duties
+puts stderr [format "clock duty %.1f%% settled, %.1f%% at the end of the sequence run" \
+    [expr {$duty_final * 100}] [expr {[lindex $duties end] * 100}]]
+
 puts "t_pump_us = [format %.4f [expr {($t_pump - $release) * 1e6}]]"
 puts "t_vco_us = [format %.4f [expr {($t_vco - $release) * 1e6}]]"
 puts "swing_v = [format %.3f $final]"
+puts "duty_cko_pct = [format %.2f [expr {[lindex $duties end] * 100}]]"
+puts "cpu_s = [format %.1f $cpu]"
+if {[catch {edges::band_entry $ends $duties $duty_low $duty_high} t_cko]} {
+    puts stderr "wakeup: the divider clock never holds a duty of 45 to 55% after PD release: $t_cko"
+    exit 1
+}
+puts "t_cko_us = [format %.4f [expr {($t_cko - $release) * 1e6}]]"
+puts "t_wake_us = [format %.4f [expr {(max($t_pump, $t_vco, $t_cko) - $release) * 1e6}]]"

@@ -192,3 +192,187 @@ proc edges::time_average {times values from to} {
     }
     return [expr {$area / $span}]
 }
+
+# peak-to-peak of a sampled waveform over a window
+proc edges::peak_to_peak {times values from to} {
+    if {[llength $times] != [llength $values]} {
+        error "need two equal lists of samples"
+    }
+    if {$to <= $from} {
+        error "empty window from $from to $to"
+    }
+    set high ""
+    set low ""
+    set count 0
+    foreach t $times v $values {
+        if {$t >= $from && $t <= $to} {
+            if {$high eq "" || $v > $high} {set high $v}
+            if {$low eq "" || $v < $low} {set low $v}
+            incr count
+        }
+    }
+    if {$count < 2} {
+        error "fewer than two samples between $from and $to"
+    }
+    return [expr {$high - $low}]
+}
+
+# share of time a clock spends above a threshold, over the whole periods
+# between its first and last rising crossing inside a window
+proc edges::duty {times values threshold from to} {
+    set crossings {}
+    foreach t [edges::crossings $times $values $threshold rise] {
+        lappend crossings [list $t rise]
+    }
+    foreach t [edges::crossings $times $values $threshold fall] {
+        lappend crossings [list $t fall]
+    }
+    set inside {}
+    foreach crossing [lsort -real -index 0 $crossings] {
+        set t [lindex $crossing 0]
+        if {$t >= $from && $t <= $to} {
+            lappend inside $crossing
+        }
+    }
+    while {[llength $inside] > 0 && [lindex $inside 0 1] ne "rise"} {
+        set inside [lrange $inside 1 end]
+    }
+    while {[llength $inside] > 0 && [lindex $inside end 1] ne "rise"} {
+        set inside [lrange $inside 0 end-1]
+    }
+    if {[llength $inside] < 3} {
+        error "fewer than two rising crossings with a fall between them from $from to $to"
+    }
+    set high 0.0
+    foreach {rise fall} [lrange $inside 0 end-1] {
+        set high [expr {$high + [lindex $fall 0] - [lindex $rise 0]}]
+    }
+    return [expr {$high / ([lindex $inside end 0] - [lindex $inside 0 0])}]
+}
+
+# peak-to-peak of a sampled waveform over a window
+proc edges::peak_to_peak {times values from to} {
+    if {[llength $times] != [llength $values]} {
+        error "need two equal lists of samples"
+    }
+    if {$to <= $from} {
+        error "empty window from $from to $to"
+    }
+    set high ""
+    set low ""
+    set count 0
+    foreach t $times v $values {
+        if {$t >= $from && $t <= $to} {
+            if {$high eq "" || $v > $high} {set high $v}
+            if {$low eq "" || $v < $low} {set low $v}
+            incr count
+        }
+    }
+    if {$count < 2} {
+        error "fewer than two samples between $from and $to"
+    }
+    return [expr {$high - $low}]
+}
+
+# share of each consecutive window that a waveform spends above a threshold;
+# returns end times and duties. A window with two rising crossings or more
+# is read over its whole cycles, from its first to its last rising crossing;
+# one with fewer gives the plain share of its time, 0 or 1 for a stuck line.
+proc edges::window_duty {times values threshold from to width} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "need two equal lists of at least two samples"
+    }
+    if {$width <= 0 || $to <= $from} {
+        error "empty windows from $from to $to by $width"
+    }
+    if {$from < [lindex $times 0] || $to > [lindex $times end]} {
+        error "windows from $from to $to lie outside the samples"
+    }
+    set count [expr {int(floor(($to - $from) / $width + 1e-9))}]
+    if {$count < 1} {
+        error "no whole window between $from and $to"
+    }
+    # plain share of time above the threshold, one pass over the samples
+    for {set w 0} {$w < $count} {incr w} {
+        set above($w) 0.0
+        set span($w) 0.0
+    }
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
+        set w [expr {int(floor((($t0 + $t1) / 2 - $from) / $width))}]
+        if {$w >= 0 && $w < $count} {
+            set length [expr {$t1 - $t0}]
+            set high0 [expr {$v0 >= $threshold}]
+            set high1 [expr {$v1 >= $threshold}]
+            if {$high0 && $high1} {
+                set part $length
+            } elseif {!$high0 && !$high1} {
+                set part 0.0
+            } else {
+                set cross [expr {($threshold - $v0) / ($v1 - $v0) * $length}]
+                set part [expr {$high1 ? $length - $cross : $cross}]
+            }
+            set above($w) [expr {$above($w) + $part}]
+            set span($w) [expr {$span($w) + $length}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    set rises [edges::crossings $times $values $threshold rise]
+    set falls [edges::crossings $times $values $threshold fall]
+    set ends {}
+    set duties {}
+    set f 0
+    for {set w 0} {$w < $count} {incr w} {
+        set start [expr {$from + $w * $width}]
+        set end [expr {$start + $width}]
+        set inside {}
+        foreach r $rises {
+            if {$r >= $start && $r <= $end} {
+                lappend inside $r
+            }
+        }
+        if {[llength $inside] >= 2} {
+            set first [lindex $inside 0]
+            set last [lindex $inside end]
+            set high 0.0
+            foreach r [lrange $inside 0 end-1] {
+                while {$f < [llength $falls] && [lindex $falls $f] <= $r} {
+                    incr f
+                }
+                set fall [expr {$f < [llength $falls] ? min([lindex $falls $f], $last) : $last}]
+                set high [expr {$high + $fall - $r}]
+            }
+            lappend duties [expr {$high / ($last - $first)}]
+        } else {
+            if {$span($w) <= 0} {
+                error "no samples in the window from $start"
+            }
+            lappend duties [expr {$above($w) / $span($w)}]
+        }
+        lappend ends $end
+    }
+    return [list $ends $duties]
+}
+
+# last time a waveform lies outside a fixed band; fails if it ends outside
+proc edges::band_entry {times values low high} {
+    if {[llength $times] != [llength $values] || [llength $times] < 1} {
+        error "need two equal lists of samples"
+    }
+    if {$low > $high} {
+        error "band from $low to $high is empty"
+    }
+    set final [lindex $values end]
+    if {$final < $low || $final > $high} {
+        error "ends at $final, outside the band from $low to $high"
+    }
+    set last [lindex $times 0]
+    foreach t $times v $values {
+        if {$v < $low || $v > $high} {
+            set last $t
+        }
+    }
+    return $last
+}

@@ -1,12 +1,13 @@
 * aster-lock divider, N = 64 + P
 
-* Each cell reads its P bit near the end of a count, P5 first, 32 VCO
-* cycles after the count starts, and P0 last, one VCO cycle before it
-* ends. DIV is taken from the last cell's output, which rises just after a
-* count ends, so every cell has read P when DIV rises. P must arrive
-* between 0 ns and 12.0 ns after the DIV rising edge (both at VDD/2)
-* at every corner, with the VCO at 2.45 GHz. P5 is read about 12.8 ns
-* after DIV (32 VCO cycles less one cell delay and the DIV buffer).
+* Each cell reads its P bit once a count, at the end of the first low
+* cycle of its output inside its modulus window. The windows nest at the
+* end of the count, so P0 is read first, about 61 VCO cycles after the
+* count starts, and P5 last, just before DIV rises (32 cycles before it
+* when P5 is set). P must arrive between 0.1 ns and 20 ns after the DIV
+* rising edge (both at VDD/2) at every corner, with the VCO at 2.7 GHz.
+* At slow_hot and slow_cold the counts fail once P arrives 22.1 ns after
+* DIV.
 
 .subckt divider CK P0 P1 P2 P3 P4 P5 RST DIV VDD VSS
 

@@ -198,4 +198,139 @@ test average-empty {a window with no samples fails} -body {
     edges::time_average {0 1 2} {0 1 2} 5 6
 } -returnCodes error -match glob -result {fewer than two samples*}
 
+test peak-known {peak-to-peak of the sine over whole periods} -body {
+    lassign [sine 1e8 0] t v
+    near [edges::peak_to_peak $t $v 0 5e-8] 1.0 1e-3
+} -result 1
+
+test peak-window {a window on the rising quarter sees half the swing} -body {
+    lassign [sine 1e8 0] t v
+    near [edges::peak_to_peak $t $v 1e-8 1.25e-8] 0.5 1e-3
+} -result 1
+
+test peak-empty {a window with no samples fails} -body {
+    lassign [sine 1e8 0] t v
+    edges::peak_to_peak $t $v 2e-7 3e-7
+} -returnCodes error -match glob -result {fewer than two*}
+
+test peak-reversed {a reversed window fails} -body {
+    edges::peak_to_peak {0 1} {0 1} 1 0
+} -returnCodes error -match glob -result {empty window*}
+
+# square clock of 1 ns period, high for a share of it, sampled every 10 ps
+proc clock {share} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 1000} {incr i} {
+        set t [expr {$i * 1e-11}]
+        set phase [expr {fmod($t, 1e-9) / 1e-9}]
+        lappend times $t
+        lappend values [expr {$phase < $share ? 1.2 : 0.0}]
+    }
+    return [list $times $values]
+}
+
+test duty-known {a clock high for 30% of each period} -body {
+    lassign [clock 0.3] t v
+    format %.3f [edges::duty $t $v 0.6 0.5e-9 9.5e-9]
+} -result 0.300
+
+test duty-complement {the inverted clock gives the complement} -body {
+    lassign [clock 0.3] t v
+    set inverted [lmap x $v {expr {1.2 - $x}}]
+    format %.3f [edges::duty $t $inverted 0.6 0.5e-9 9.5e-9]
+} -result 0.700
+
+test duty-sine {a sine about its own mean is high half the time} -body {
+    lassign [sine 1e8 0.3] t v
+    format %.3f [edges::duty $t $v 0.6 0 1e-7]
+} -result 0.500
+
+test duty-offset {a threshold above the mean of a sine shortens the high time} -body {
+    lassign [sine 1e8 0.3] t v
+    format %.3f [edges::duty $t $v [expr {0.6 + 0.5 * sin(acos(-1) / 10)}] 0 1e-7]
+} -result 0.400
+
+test duty-stuck {a clock that never crosses fails} -body {
+    edges::duty {0 1e-9 2e-9} {1.2 1.2 1.2} 0.6 0 2e-9
+} -returnCodes error -match glob -result {fewer than two rising*}
+
+test duty-one-period {a window holding one rising crossing fails} -body {
+    lassign [clock 0.5] t v
+    edges::duty $t $v 0.6 0.5e-9 1.5e-9
+} -returnCodes error -match glob -result {fewer than two rising*}
+
+test peak-known {peak-to-peak of the sine over whole periods} -body {
+    lassign [sine 1e8 0] t v
+    near [edges::peak_to_peak $t $v 0 5e-8] 1.0 1e-3
+} -result 1
+
+test peak-window {a window on the rising quarter sees half the swing} -body {
+    lassign [sine 1e8 0] t v
+    near [edges::peak_to_peak $t $v 1e-8 1.25e-8] 0.5 1e-3
+} -result 1
+
+test peak-empty {a window with no samples fails} -body {
+    lassign [sine 1e8 0] t v
+    edges::peak_to_peak $t $v 2e-7 3e-7
+} -returnCodes error -match glob -result {fewer than two*}
+
+test peak-reversed {a reversed window fails} -body {
+    edges::peak_to_peak {0 1} {0 1} 1 0
+} -returnCodes error -match glob -result {empty window*}
+
+# square-ish clock: the sine above a threshold a quarter of its swing up is
+# high for a third of each period
+test duty-known {a third of each cycle above the threshold, over whole cycles} -body {
+    lassign [sine 1e8 0.3] t v
+    lassign [edges::window_duty $t $v 0.85 0 1e-7 2.5e-8] ends duties
+    list [llength $ends] [near [lindex $ends 0] 2.5e-8 1e-15] \
+        [near [lindex $duties 0] [expr {1 / 3.0}] 2e-3] [near [lindex $duties end] [expr {1 / 3.0}] 2e-3]
+} -result {4 1 1 1}
+
+test duty-swapped {the threshold below the middle gives two thirds, not one} -body {
+    lassign [sine 1e8 0.3] t v
+    lassign [edges::window_duty $t $v 0.35 0 1e-7 2.5e-8] ends duties
+    near [lindex $duties 1] [expr {2 / 3.0}] 2e-3
+} -result 1
+
+test duty-stuck {a line stuck high reads 1 and one stuck low 0} -body {
+    set t {0 1e-9 2e-9 3e-9 4e-9}
+    list [lindex [edges::window_duty $t {1 1 1 1 1} 0.5 0 4e-9 2e-9] 1] \
+        [lindex [edges::window_duty $t {0 0 0 0 0} 0.5 0 4e-9 2e-9] 1]
+} -result {{1.0 1.0} {0.0 0.0}}
+
+test duty-start {a clock that starts late reads its share, then its duty} -body {
+    lassign [sine 1e8 0.3] t v
+    set v [lmap x $v y $t {expr {$y < 5e-8 ? 0.0 : $x}}]
+    lassign [edges::window_duty $t $v 0.85 0 1e-7 2.5e-8] ends duties
+    list [lindex $duties 0] [near [lindex $duties end] [expr {1 / 3.0}] 2e-3]
+} -result {0.0 1}
+
+test duty-outside {windows past the samples fail} -body {
+    lassign [sine 1e8 0] t v
+    edges::window_duty $t $v 0.6 0 2e-7 2.5e-8
+} -returnCodes error -match glob -result {*outside the samples}
+
+test duty-width {a window of no width fails} -body {
+    lassign [sine 1e8 0] t v
+    edges::window_duty $t $v 0.6 0 1e-7 0
+} -returnCodes error -match glob -result {empty windows*}
+
+test entry-known {the band is entered after the last value outside it} -body {
+    edges::band_entry {1 2 3 4 5} {0.7 0.52 0.56 0.5 0.49} 0.45 0.55
+} -result 3
+
+test entry-order {a value below the band counts as one above it does} -body {
+    edges::band_entry {1 2 3 4 5} {0.5 0.40 0.5 0.5 0.5} 0.45 0.55
+} -result 2
+
+test entry-never {a waveform that ends outside the band fails} -body {
+    edges::band_entry {1 2 3} {0.5 0.5 0.68} 0.45 0.55
+} -returnCodes error -match glob -result {ends at 0.68, outside*}
+
+test entry-empty {an empty band fails} -body {
+    edges::band_entry {1 2} {0.5 0.5} 0.55 0.45
+} -returnCodes error -match glob -result {band from*}
+
 cleanupTests

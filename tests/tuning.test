@@ -71,4 +71,44 @@ test slope-missing {one point only} -body {
     tuning::slope_near {0.4} {2300.0} 2450.0
 } -returnCodes error -match glob -result {need two*}
 
+test lock-rising {lock point interpolated on the bracketing segment} -body {
+    format %.4f [tuning::lock_control {0.4 0.6 0.8} {2300.0 2420.0 2560.0} 2450.0]
+} -result 0.6429
+
+test lock-unsorted {points in any order give the same lock point} -body {
+    format %.4f [tuning::lock_control {0.8 0.4 0.6} {2560.0 2300.0 2420.0} 2450.0]
+} -result 0.6429
+
+test lock-low-segment {a target on the first segment} -body {
+    format %.4f [tuning::lock_control {0.4 0.6 0.8} {2300.0 2420.0 2560.0} 2330.0]
+} -result 0.4500
+
+test lock-unreached {a curve that stays below the target fails} -body {
+    tuning::lock_control {0.4 0.6 0.8} {2300.0 2350.0 2420.0} 2450.0
+} -returnCodes error -match glob -result {*does not reach 2450.0*}
+
+test lock-garbled {a frequency that is no number fails} -body {
+    tuning::lock_control {0.4 0.6} {2300.0 x} 2450.0
+} -returnCodes error -match glob -result {not a number*}
+
+test local-slope {slope over 20 mV} -body {
+    format %.1f [tuning::local_slope 0.59 2444.0 0.61 2456.0 0.02]
+} -result 600.0
+
+test local-slope-order {the slope keeps its sign whichever point comes first} -body {
+    format %.1f [tuning::local_slope 0.61 2456.0 0.59 2444.0 0.02]
+} -result 600.0
+
+test local-slope-falling {a falling pair gives a negative slope} -body {
+    format %.1f [tuning::local_slope 0.59 2456.0 0.61 2444.0 0.02]
+} -result -600.0
+
+test local-slope-wide {points further apart than the width fail} -body {
+    tuning::local_slope 0.55 2420.0 0.65 2480.0 0.02
+} -returnCodes error -match glob -result {*wider than 0.02 V}
+
+test local-slope-same {two points at one control voltage fail} -body {
+    tuning::local_slope 0.6 2450.0 0.6 2451.0 0.02
+} -returnCodes error -match glob -result {both points at 0.6}
+
 cleanupTests

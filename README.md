@@ -68,7 +68,7 @@ Until the sequencer exists, the analog top aster_lock_analog also takes FS, PRE,
 | aster_lock_analog | spice/aster_lock_analog.spice | the analog top with estimated wire loads between blocks |
 | aster_lock_mash | rtl/aster_lock_mash.sv | MASH 1-1-1, 10-bit accumulators, noise cancellation, P = NINT - 64 + y registered on the DIV rising edge |
 
-P must arrive between 0.1 ns and 12 ns after the DIV rising edge, while no cell of the divider reads it. The design notes of the first cut are in doc/design_notes.rst, and the design review of the plan is in doc/design_review.rst.
+P must arrive between 0.1 ns and 20 ns after the DIV rising edge, while no cell of the divider reads it. The design notes of the first cut are in doc/design_notes.rst, and the design review of the plan is in doc/design_review.rst.
 
 ## Commands
 
