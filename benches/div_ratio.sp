@@ -79,10 +79,11 @@ xbp5 p5 pa5 VDD 0 sg13g2_buf_2
 set num_threads=1
 * keep the default trtol, which the XSPICE devices would lower to 1
 set xtrtol=7
-save v(div) v(p5) v(half)
-tran 20p 222n uic
+save v(div) v(p5) v(rst) v(half)
+tran 20p 260n uic
 
-* div rising edges: d0 at release, then one per count
+* div rising edges, one per count: d1 ends the first count after release
+meas tran trst when v(rst)=v(half) fall=1
 meas tran d1 when v(div)=v(half) rise=1
 meas tran d2 when v(div)=v(half) rise=2
 meas tran d3 when v(div)=v(half) rise=3
@@ -96,6 +97,9 @@ meas tran pe when v(p5)=v(half) rise=1
 meas tran pl when v(p5)=v(half) rise=2
 let p_early_ns = (pe - d1)*1e9
 let p_late_ns = (pl - d3)*1e9
+
+* first count from the RST edge, P = 31 until d1
+let first_edge_error_ns = (d1 - trst - 95/2.7e9)*1e9
 
 let edges = vector(7)
 let edges[0] = d1
@@ -134,6 +138,7 @@ print count_errors
 print counts_checked
 print p_early_ns
 print p_late_ns
+print first_edge_error_ns
 .endc
 
 .end

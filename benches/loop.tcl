@@ -244,6 +244,9 @@ foreach node [snapshot::cap_nodes $netlist loop_filter {VF PLATE VCTRL}] {
 foreach node [snapshot::cap_nodes $netlist vco {VCTRL}] {
     lappend filter_nodes xtop.xvco.$node
 }
+# The varactor channels sit at VCTRL through 2 kOhm and settle about 11 ns
+# after a move, which read 355 MHz/V for a local Kvco of about 570.
+lappend filter_nodes xtop.xvco.chp xtop.xvco.chn
 
 # settle run of the whole macro; its last nanosecond holds every node
 set dir [file join $work settle]

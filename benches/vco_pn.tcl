@@ -6,10 +6,10 @@ source [file join $root scripts phasenoise.tcl]
 
 # VCO phase noise at 1 MHz, an estimate. ngspice has no periodic noise
 # analysis, so the tank and active devices come from Leeson's formula with
-# the drain noise of replica devices at the operating point, and
-# each node that tunes the tank adds (K vn / f)^2 / 2, with its noise density
-# vn from .noise at the operating point and its tuning sensitivity K from two
-# settled, converged transients with the node moved by a small step.
+# the drain noise of replica devices at the operating point, and the nodes
+# that tune the tank add their frequency noise, with the noise of each from
+# .noise at the operating point and its tuning sensitivity from settled,
+# converged transients with the nodes moved by a small step.
 
 sim::require_signoff
 set vdd $env(SIGNOFF_VDD)
@@ -17,20 +17,27 @@ set work $env(SIGNOFF_DIR)
 
 # vco inner nodes and devices that this bench reads
 set pair_devices {xmn1 xmp1}
+set pair_source xvco.top
 set tail_device xmt
 set tail_node xvco.tail
 set tail_gate xvco.vbti
-set varactor_gates {xvco.gp xvco.gn}
-set varactor_bias xvco.vb
+set channels {xvco.chp xvco.chn}
+set varactor_gate xvco.vg
+set divider_tap xvco.vm
 
 # Nodes that tune the tank: the nodes whose mean is sensed for noise and
 # tuning, and how the bench moves them. A source is a bench source in series
 # with the node, stepped. An injection is a current into an inner node, sized
-# for the step from the node's resistance at the operating point.
+# for the step from the node's resistance at the operating point. VCTRL tunes
+# through the varactor channels, which also carry the noise of RG. VM sets VG
+# and the off band switches, and its divider noise reaches VG only through
+# the 0.46 us gate filter, so it has an entry of its own. VLO follows VM
+# through the divider in every move and is counted with it.
 set tuning [dict create \
-    vctrl [dict create sense {vctrl} move {source vcs}] \
-    vb [dict create sense $varactor_gates move [list inject $varactor_bias]] \
+    vctrl [dict create sense $channels move {source vcs}] \
+    vg [dict create sense [list $varactor_gate] move [list inject $varactor_gate]] \
     tail [dict create sense [list $tail_gate] move {source vtailm}] \
+    vm [dict create sense [list $divider_tap] move [list inject $divider_tap]] \
     vddb [dict create sense {vddb} move {source vsupm}]]
 
 # band code 2 at mid control range, offset 1 MHz, moves of 10 mV
@@ -42,7 +49,7 @@ set step 0.01
 # A settle run at 20 ps steps reaches the bias that the running tank holds
 # (about 150 ns after the start). A run restarts from a snapshot of it at a
 # fine step and is read once the kick of the restart has settled. Trapezoidal
-# steps shift the levels of VCTRL and the varactor gates as well as the
+# steps shift the levels of VCTRL and the varactor channels as well as the
 # frequency: at 4 ps the tank drifted 1.3 MHz over 50 ns after a restart as
 # VCTRL fell 1.2 mV, at 2 ps it held within 0.1 MHz.
 set settle_stop 150e-9
@@ -51,9 +58,10 @@ set fine_stop 24e-9
 set fine_from 12e-9
 set converged 5e-4
 
-# tank inductor model
+# tank inductor model and its inner node, between L and its series R
 set tank_l 2e-9
 set tank_rs 3.08
+set tank_inner xtank.mid
 
 set netlist [sim::slurp $env(SIGNOFF_NETLIST)]
 set cpu 0.0
@@ -191,8 +199,10 @@ lappend lines "" "* rppd of R2 alone, and a plain 1 kOhm for 4kT" \
     "let vcm = (v(lp) + v(ln)) / 2" \
     "let vtail = v($tail_node)" \
     "let vgate = v($tail_gate)" \
+    "let vtop = v($pair_source)" \
     "alter vrg dc = vcm" "alter vrdn dc = vcm" "alter vrdp dc = vcm" \
-    "alter vrt dc = vtail" "alter vrtd dc = vtail" "alter vrtg dc = vgate"
+    "alter vrt dc = vtail" "alter vrtd dc = vtail" "alter vrtg dc = vgate" \
+    "alter vrvdd dc = vtop"
 set index 0
 dict for {node current} $injected {
     lappend lines "set base = \"\$&v($node)\"" \
@@ -262,8 +272,13 @@ dict for {state setting} $states {
 }
 run_batches $decks
 
-# restarts from the snapshot: every circuit node at the instant the voltage
-# across the inductor rises through zero
+# Restarts from the snapshot: every circuit node at the instant the voltage
+# across the inductor rises through zero, but for the inductor's inner node.
+# Forced as well, that node fed the series resistor from the operating point
+# and the inductor started with no current, so the tank restarted from a
+# small swing and at slow_cold read 100 MHz low for 3 ns and drifted 0.045%
+# over the window. Left free, it makes the inductor carry the resistor's
+# current, which is its peak.
 set saved [list lp ln]
 dict for {name entry} $tuning {
     lappend saved {*}[dict get $entry sense]
@@ -271,11 +286,13 @@ dict for {name entry} $tuning {
 set saved [lsort -unique $saved]
 set vectors [lmap node $saved {string cat "v($node)"}]
 proc fine_deck {state setting name step} {
-    global work fine_stop vectors
+    global work fine_stop vectors tank_inner
     lassign $setting sources injections
     set dir [file join $work $name]
     set raw [snapshot::read_raw [file join $work settle_$state snap.raw]]
-    write_deck [file join $dir ic.inc] [snapshot::ic_lines [snapshot::state $raw lp xtank.mid]]
+    set state [snapshot::state $raw lp $tank_inner]
+    dict unset state $tank_inner
+    write_deck [file join $dir ic.inc] [snapshot::ic_lines $state]
     write_deck [file join $dir run.sp] [list \
         "vco_pn fine, $name" {*}[circuit $sources $injections] \
         ".include ic.inc" \
@@ -306,8 +323,16 @@ proc reading {name} {
         early [edges::mean_frequency $rise $fine_from $middle] \
         late [edges::mean_frequency $rise $middle $fine_stop] \
         amp [expr {[edges::peak_to_peak $time $tank $fine_from $fine_stop] / 2}]]
+    # means over whole tank cycles, since the channels swing with the tank
+    set cycles {}
+    foreach t $rise {
+        if {$t >= $fine_from && $t <= $fine_stop} {
+            lappend cycles $t
+        }
+    }
     foreach node [lsort -unique [concat {*}[lmap {n e} $tuning {dict get $e sense}]]] {
-        dict set result $node [edges::time_average $time [sim::column $table v($node)] $fine_from $fine_stop]
+        dict set result $node [edges::time_average $time [sim::column $table v($node)] \
+            [lindex $cycles 0] [lindex $cycles end]]
     }
     dict for {tname entry} $tuning {
         set sum 0.0
@@ -333,24 +358,57 @@ if {$drift > $converged} {
     fail "the frequency drifted [format %.3f [expr {$drift * 100}]]% over the window"
 }
 
-# tuning sensitivity and contribution of each node
-set levels {}
+# Sensitivities. A move shifts other sensed nodes too (VDDB moves VM and VG,
+# VM moves VG, the tail line moves the diode current under VG), so the
+# sensitivity to each node alone solves the shifts of every moved run
+# against their frequency shifts.
+set names [dict keys $tuning]
+set rows {}
+set shifts {}
 dict for {name entry} $tuning {
     set other [reading fine_$name]
-    set dv [expr {[dict get $other sense_$name] - [dict get $base sense_$name]}]
+    set row [lmap sensed $names {
+        expr {[dict get $other sense_$sensed] - [dict get $base sense_$sensed]}
+    }]
+    set dv [lindex $row [lsearch -exact $names $name]]
     if {abs($dv) < $step / 5} {
         fail "moving $name shifted its sensed mean by only [format %.2f [expr {$dv * 1e3}]] mV"
     }
-    set k [expr {([dict get $other f] - $f0) / $dv}]
+    set df [expr {[dict get $other f] - $f0}]
+    lappend rows $row
+    lappend shifts $df
+    set parts [lmap sensed $names dv $row {format "%s %+.2f mV" $sensed [expr {$dv * 1e3}]}]
+    puts stderr [format "%s moved: %s, %+.3f MHz" $name [join $parts {, }] [expr {$df / 1e6}]]
+}
+if {[catch {pn::solve $rows $shifts} solved]} {
+    fail "no sensitivities from the moved runs: $solved"
+}
+
+# Contributions of each node alone. The tuning total comes from .noise of
+# the sum of sensed means weighted by their sensitivities, since VDDB reaches
+# VM and VG and the noise of VM reaches VG.
+foreach name $names k $solved {
     set vn [log_value $noise_log vn_$name]
     set level [pn::node_dbc $k $vn $offset]
     dict set contribution $name $level
     dict set sensitivity $name $k
     dict set density $name $vn
-    lappend levels $level
-    puts stderr [format "%s: moved %.2f mV, K %.1f MHz/V, %.2f nV/rtHz, %.2f dBc/Hz" \
-        $name [expr {$dv * 1e3}] [expr {$k / 1e6}] [expr {$vn * 1e9}] $level]
+    puts stderr [format "%s: K %.1f MHz/V, %.2f nV/rtHz, %.2f dBc/Hz" \
+        $name [expr {$k / 1e6}] [expr {$vn * 1e9}] $level]
 }
+set terms [lmap name $names k $solved {
+    format "(%.6e) * [mean_of [dict get $tuning $name sense]]" $k
+}]
+set lines [list "vco_pn frequency noise" {*}[circuit {} $injected] \
+    "" "* frequency deviation in Hz" \
+    "bsense_f sense_f 0 v=[join $terms { + }]" \
+    ".control" "set num_threads=1" \
+    "noise v(sense_f) vcs lin 1 $offset $offset" \
+    "echo figure fn \$&onoise_spectrum" \
+    "rusage time" ".endc" ".end"]
+set frequency_log [lindex [run_batches [list [write_deck [file join $work frequency run.sp] $lines]]] 0]
+# K = 1 Hz/V on a density in Hz/rtHz
+set tuning_total [pn::node_dbc 1.0 [log_value $frequency_log fn] $offset]
 
 set leeson [pn::leeson $kt \
     [expr {pow([log_value $noise_log in_n], 2)}] \
@@ -358,7 +416,6 @@ set leeson [pn::leeson $kt \
     [expr {pow([log_value $noise_log in_t], 2)}] \
     [dict get $half f] [dict get $base amp] $tank_l $tank_rs $offset]
 
-set tuning_total [pn::sum_dbc $levels]
 set total [pn::sum_dbc [list [dict get $leeson pn] $tuning_total]]
 
 puts [format "pn_1mhz_dbc = %.2f" $total]

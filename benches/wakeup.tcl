@@ -41,6 +41,13 @@ set duty_width 5e-9
 set duty_low 0.45
 set duty_high 0.55
 
+# The clock buffer and its latch run on their own near 0.6 GHz at a duty
+# near 50% before the tank starts, so a window counts only when the clock
+# has as many rising edges as the tank, one either way for the window ends.
+# Tank edges pass a tenth of the settled swing either side of zero, which
+# the buffer's kick on a still tank does not reach.
+set tank_hysteresis 0.1
+
 set cpu 0.0
 
 proc cpu_of {log} {
@@ -202,11 +209,23 @@ lassign [edges::window_swing $vco_time [sim::column $vco_table vt] $release $vco
 set t_vco [edges::settle_time $ends $swings $final 0.9 1e9]
 puts stderr [format "vco swing %.3f V settled, %.3f V at the end of the sequence run" $final [lindex $swings end]]
 
-# divider clock duty from PD release
+# divider clock duty from PD release, while the clock follows the tank
 set threshold [expr {$vdd / 2}]
 lassign [edges::window_duty $final_time [sim::column $final_table vck] $threshold $final_from $final_stop $duty_width] ends duties
 set duty_final [expr {[tcl::mathop::+ {*}$duties] / [llength $duties]}]
-lassign [edges::window_duty $vco_time [sim::column $vco_table vck] $threshold $release $vco_stop $duty_width] ends duties
+set vck [sim::column $vco_table vck]
+lassign [edges::window_duty $vco_time $vck $threshold $release $vco_stop $duty_width] ends duties
+lassign [edges::window_rises $vco_time $vck $threshold $threshold $release $vco_stop $duty_width] - clock_rises
+set level [expr {$final * $tank_hysteresis}]
+lassign [edges::window_rises $vco_time [sim::column $vco_table vt] -$level $level $release $vco_stop $duty_width] - tank_rises
+set usable [lmap duty $duties clock $clock_rises tank $tank_rises {
+    expr {$tank > 0 && abs($clock - $tank) <= 1 && $duty >= $duty_low && $duty <= $duty_high}
+}]
+set alone [lmap clock $clock_rises tank $tank_rises {expr {$tank == 0 && $clock > 1 ? $clock : [continue]}}]
+if {[llength $alone] > 0} {
+    puts stderr [format "clock runs with the tank still in %d windows, at up to %.2f GHz" \
+        [llength $alone] [expr {[tcl::mathfunc::max {*}$alone] / $duty_width / 1e9}]]
+}
 puts stderr [format "clock duty %.1f%% settled, %.1f%% at the end of the sequence run" \
     [expr {$duty_final * 100}] [expr {[lindex $duties end] * 100}]]
 
@@ -215,8 +234,8 @@ puts "t_vco_us = [format %.4f [expr {($t_vco - $release) * 1e6}]]"
 puts "swing_v = [format %.3f $final]"
 puts "duty_cko_pct = [format %.2f [expr {[lindex $duties end] * 100}]]"
 puts "cpu_s = [format %.1f $cpu]"
-if {[catch {edges::band_entry $ends $duties $duty_low $duty_high} t_cko]} {
-    puts stderr "wakeup: the divider clock never holds a duty of 45 to 55% after PD release: $t_cko"
+if {[catch {edges::band_entry $ends $usable 1 1} t_cko]} {
+    puts stderr "wakeup: the divider clock does not follow the tank at a duty of 45 to 55% by the end of the run"
     exit 1
 }
 puts "t_cko_us = [format %.4f [expr {($t_cko - $release) * 1e6}]]"

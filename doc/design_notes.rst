@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each note records a failure met while the first cut was built, its cause and
-the fix taken. Figures come from runs of the bench named in the note at the
+Each note records a failure met while the design was built, its cause and
+the fix taken. A note that a later change made obsolete says so at its end. Figures come from runs of the bench named in the note at the
 typical corner unless a corner is named.
 
 VCO tuning gain of 100 MHz/V
@@ -159,12 +159,34 @@ MODIN reaches each cell late through the next cell's flip-flop, and the
 swallow failed at slow_hot at 2.45 GHz once wire loads were added. Wider
 first-stage NMOS in the swallow and end-of-cycle flip-flops and wider output
 inverters fixed it in a three-cell chain, but the six-cell chain still
-miscounts at slow_hot, and at slow_cold the second cell stalls as its
-second-stage node sags by charge sharing. The cell reaches about 2.5 GHz at
-slow_hot against the plan's 2.7 GHz. This stays open in signoff/pending. A
-faster cell with shorter stacks, or a latch-based cell that gives MODIN half
-a cycle more, is the next step. Moving the clock NMOS to the bottom of the
-second stage was tried and made the counts wrong.
+miscounted at slow_hot, and at slow_cold the second cell stalled as its
+second-stage node sagged by charge sharing. That cell reached about 2.5 GHz
+at slow_hot against the plan's 2.7 GHz. It was replaced by the cell of the
+next note.
+
+Divider cell for 2.7 GHz
+------------------------
+
+The cell was redrawn as one toggle flip-flop with two latches beside it, 35
+devices against 54 and four capacitors. The b latch goes high for the first
+low cycle of CKOUT inside the modulus window and the y latch reads MODIN,
+P and b at the end of it, so MODIN has two clock cycles to arrive. The
+failures met on the way, each at a slow corner:
+
+- A three-high PMOS stack in the flip-flop's first stage could not charge
+  s1a within a 45% clock low. The clock PMOS sits next to s1a and is wide.
+- With the clock NMOS on top of the second stage, s2a shared charge and
+  sagged at slow_cold. The clock NMOS now sits at the bottom, which an
+  earlier cell had failed with for another reason.
+- CKOUT loaded the flip-flop loop directly. Two inverters now buffer it.
+- The b latch discharged s1a as it fell, and the first count came out 0.34
+  to 0.46 cycles short. The clock NMOS of the b latch sits next to b.
+- After a swallow y recharged through a series stack too slowly for one
+  clock low. Its pull-ups are wide, with MODIN last, next to y.
+
+divider_ratio counts right at 2.7 GHz with P at both ends of its 0.1 to 20 ns
+window at all five corners. The notes above on the divider describe the
+first cell.
 
 Modulator runs three times slower than the integer loop
 -------------------------------------------------------
@@ -209,7 +231,8 @@ run starts an oscillation. A trim deck at typ, band 3 and 0.652 V, started
 from .ic levels of 24 VCO, filter and bias nodes read at a voltage peak 195 ns
 into such a settle run, held the VCO within 1.1 MHz of 2456.0 MHz over
 125 ns with the divider released at 44 ns, where the same deck started from
-the settled bias alone gained 11.6 MHz. The loop benches do not use it yet.
+the settled bias alone gained 11.6 MHz. The loop benches now start from
+such a snapshot (Restarting a running tank).
 
 Time reversal in the modulator bridge
 -------------------------------------
@@ -261,8 +284,199 @@ at slow_cold. Coupling the buffer's first inverter to LN through a 6 um MIM
 capacitor and biasing it at its own threshold with a 38 by 0.5 um rppd feedback
 resistor gave a duty of 51% at typ, 53% at slow_hot and 63% at slow_cold on
 a copy of the VCO. It is not in the VCO yet, since it came too late to be run
-in the loop, and the slow corners stay in signoff/pending. The OUTP and OUTN
-buffers share the offset and were not checked.
+in the loop. The OUTP and OUTN buffers shared the offset. All three buffers
+were then reworked (VCO buffers DC-coupled to the tank).
+
+VCO buffers DC-coupled to the tank
+----------------------------------
+
+The divider clock and output buffers of the first cut were inverters on the
+tank nodes, whose common mode sits above their threshold. CKO ran at 68%
+duty at typ and did not toggle at slow_hot and slow_cold. Each buffer now
+has its first inverter coupled to the tank through an 8 um MIM capacitor and
+held at its own threshold by a 0.5 um rppd from output to input. With that
+alone the duty was 72% at slow_cold, since the tank's even harmonics move
+each single-ended crossing. Two weak cross-coupled inverters now switch the
+two first-stage outputs of each buffer together at the differential
+crossing. First stages of 2 by 1 um could not drive the second stage at
+slow_cold and were doubled. CKO duty is 50.3 to 52.1% over the five corners
+(vco_tune, own row cko_duty).
+
+Band switch oxide
+-----------------
+
+An off band switch had its drain held at VDD while the coupled tank swing
+rode on it, which put about 1.6 V across its gate oxide at typ. The switch
+nodes are now held at VM (about VDDB/2) when off and at VLO when on, from a
+resistor divider of VDDB, and the switch gates come from buffers on VDDB
+through an RC, so no tank ripple reaches an inverter whose gate sits at a
+rail. The largest voltage across any VCO gate oxide is now 1.08 V at the slow
+corners, 1.20 V at typ and 1.32 V at the fast corners, which is the supply
+there (vco_tune, own row vco_oxide).
+
+Varactor bias and its noise
+---------------------------
+
+The first cut biased the varactor gates from a divider of VDDB plus a diode
+with 0.6 pF, so the supply and the noise of the divider and of both 2 kOhm
+gate resistors tuned the tank. The varactors were turned round, with their
+channels coupled to the tank and fed from VCTRL through 2 kOhm, and their
+gates at a quiet bias VG behind 12 kOhm and 38 pF (0.46 us). The diode that
+sets VG was first fed through a resistor, and VG rose 0.12 V from slow_cold
+to fast_cold, which shifted the bands. Its current now comes from a mirror of
+the tail gate line, so VG tracks the threshold. The tail gate has its own
+filter of 50 kOhm and 3 pF (150 ns).
+
+Buffer supply ripple
+--------------------
+
+VDDB rippled 40 mV peak to peak at fast_hot once the buffers switched
+through their threshold each cycle, and VLO with it, which moved the band
+switch bias. A local MIM decoupling capacitor on VDDB took it out.
+
+Second harmonic on VCTRL
+------------------------
+
+Both varactor channels pump their second harmonic into the control node,
+whose only capacitance was C3 at the filter, and VCTRL carried 11 mV peak to
+peak at 4.92 GHz in the fractional loop at typ. A 36 um MIM capacitor on
+VCTRL inside the VCO bypasses it, and VCTRL now carries 0.27 mV peak to
+peak in the integer loop at typ (loop_int, vctrl_ripple_mv).
+
+Restarting a running tank
+-------------------------
+
+A snapshot of a settled run restarted with uic came up about 200 MHz off,
+since the PSP models' inner nodes start at zero and VB fell 57 mV in the
+first step. The benches now take every circuit node at the instant where
+the voltage across the tank inductor rises through zero, where its current
+peaks and equals the drop across its series resistor, and hand them to an
+operating point as .ic lines, which leaves the device-inner nodes to it. A
+VCO restarted this way at typ ran at 2466.64 MHz against 2466.53 MHz in the
+settle run it came from (scripts/snapshot.tcl). The inductor's inner node
+was at first forced as well, and the operating point then started the
+inductor with no current, so the tank restarted from about 60 mV of swing.
+At slow_cold vco_pn read the tank 100 MHz low for 3 ns and 0.045% adrift
+over its window. The inner node is now left free, the inductor starts at its
+peak current (18.9 mA there) and the drift fell to 0.007%.
+
+Filter start from the snapshot
+------------------------------
+
+The first loop runs from a snapshot set every filter node to the start
+voltage. That erased the settled offsets between them, since VCTRL carries
+about 12 mV of ripple and VF sits 0.6 mV above the plate through the pump's
+leakage, and the trims came out about 1.8 MHz off. The filter nodes, the
+inner nodes of the MIM capacitors on them and the varactor channel nodes now
+move together by one step from the snapshot. Without the channel nodes,
+which follow VCTRL through 2 kOhm in about 11 ns, the trim read a local
+Kvco of 355 MHz/V against 576 MHz/V with them (loop_int at typ).
+
+Phase noise of the tail gate line
+---------------------------------
+
+vco_pn now adds the frequency noise of every node that tunes the tank, and
+the estimate at 1 MHz fell to -91.9 dBc/Hz at typ, -95.1 at slow_cold and
+-92.2 at fast_hot, against the stretch limit of -110. The tail gate tunes the
+tank through the swing: 10 mV on VBTI raises the swing 3.2% and lowers the
+tank 11 MHz at typ, so the tail line has a gain of -0.86 to -1.10 GHz/V over
+those corners. VBTI carries 26 to 38 nV/rtHz at 1 MHz, about 21 nV from the
+50 kOhm of its own filter, whose corner near 1 MHz hardly filters there, and
+33 nV from the bias line VBT. The tail device's own noise referred to its
+gate is 4.8 nV/rtHz. Leeson's part alone is -108.9 dBc/Hz at typ. This stays
+open: a tail line much quieter at 1 MHz, or less conversion of swing into
+frequency at the varactors, is the next step.
+
+Divider clock running before the tank
+-------------------------------------
+
+The self-biased first stages of the clock buffer and its latch form a
+relaxation oscillator, and CKO runs at about 0.6 GHz at typ and 1.0 GHz at
+fast_hot, at 50% duty, while the tank is still. It did not at slow_cold.
+Once the tank runs the buffer follows it. The divider is held in reset
+until PRE ends, so the chip does not count these edges, but wakeup read a
+CKO time of 0.005 us from them. wakeup now counts a window towards the CKO
+time only when CKO has as many rising edges as the tank, within one, at a
+duty of 45 to 55%. The buffer itself is not changed yet.
+
+First DIV edge late after release
+---------------------------------
+
+With every cell reset low, the first DIV rising edge came one count plus
+the release latency after RST fell, 1.5 ns late at typ, 2.2 ns at the slow
+corners and 1.2 ns at the fast ones, since the chain waits for a CK edge and
+its own delay. The loop then started with a phase step that it had not
+pulled in by the last 20 cycles, and the integer loop at typ ended 1.60 ns
+off (loop_int). Holding only cell 3 high made the first count four cycles
+longer, since the cells above it, still reset low, saw their clock fall at
+the release, so the chain started four cycles before a count. Cells 3 to 6
+are now a variant, div23s, held high in reset, which after the first CK edge
+is the state four cycles into a count, so the first count is four cycles
+short and makes up for the latency. Cell 3's clock rests low in reset, so a
+0.3 um PMOS holds its output high; cells 4 to 6 rest with the clock high, so
+a 0.3 um NMOS pulls their inner node low through the clock NMOS. That reset
+state has DIV high, so a latch that RST clears and the first fall of cell 6
+sets holds DIV low through a NOR2 until then, and there is no DIV edge at
+the release. The NOR2 is slower than the buffer it replaced, and the latest
+arrival of P at the slow corners fell by about 0.1 ns, to 21.8 ns. div_ratio
+now runs 260 ns to hold its seven DIV edges.
+
+The first edge lands 0.05 ns late at typ, 0.70 and 0.68 ns at slow_hot and
+slow_cold, and 0.31 and 0.24 ns early at fast_cold and fast_hot (div_ratio
+at 2.7 GHz, own row divider_start). Swept over eight phases of RST against
+CK in scratch decks, it spans -0.22 to +0.15 ns at typ and 2.7 GHz, and
+-0.35 to 0 ns at typ and 2.45 GHz, where the four cycles are 0.15 ns longer.
+Moving it later would take the slow corners near 1 ns at 2.7 GHz. A release
+within about 3 ps of the last moment at which cell 1 still takes a CK edge
+leaves cell 1 half set, and the first count is two cycles long (0.52 ns late
+at typ, 1.26 ns at slow_hot). The first cell did the same. A release retimed
+to the CK high phase would close it, but kit flip-flops take 168 ps at typ
+against a half period of 185 ps, so it stays open.
+
+Loop gain with the measured Kvco
+--------------------------------
+
+The filter was sized for 600 MHz/V, and the first cut's varactors gave a
+local Kvco of 913 MHz/V at the typ lock point, which would move the
+crossover near 290 kHz. The reworked varactors give 538 to 769 MHz/V at the
+lock point over the corners (vco_tune, a 20 mV span), and the loop bench's
+own trim read 576 MHz/V at typ, so the filter stays as sized. The crossover
+and phase margin of the open loop with the drawn filter and the pump's
+200 uA, from `tclsh scripts/loopgain.tcl` with each corner's slope:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Kvco (MHz/V)
+     - Crossover (kHz)
+     - Margin (degrees)
+   * - typ
+     - 571.5
+     - 189.1
+     - 60.2
+   * - slow_hot
+     - 687.1
+     - 223.0
+     - 59.8
+   * - slow_cold
+     - 769.2
+     - 246.5
+     - 59.3
+   * - fast_cold
+     - 573.0
+     - 189.6
+     - 60.2
+   * - fast_hot
+     - 538.4
+     - 179.3
+     - 60.2
+
+The slow corners cross above 220 kHz and fast_hot just below 180 kHz, at the
+pump's nominal current. loop_bandwidth and loop_phase_margin are judged by
+the model, which is not built yet, so they stay in signoff/pending. PRE and
+the filter are unchanged, so the filter's settling at the end of PRE is as
+before.
 
 Loop run time
 -------------

@@ -3,7 +3,10 @@ Design review
 
 The plan of aster-lock was reviewed before design work by reading and by
 arithmetic with a linear phase model of the loop. No circuit was simulated in
-that review. A second reading of the plan added cases 13 to 16. The table
+that review. A second reading of the plan added cases 13 to 16. Cases 17 to
+22, 25, 26, 29 and 30 came from runs of the first cut and are covered by the
+benches named beside them. Cases 23, 24, 27 and 28 are held for the parts
+they concern and stand in signoff/pending until then. The table
 keeps each failing case, its severity, the fix taken and the test or run that
 covers it. A case whose part does not exist yet is held in signoff/pending
 until it does.
@@ -136,3 +139,92 @@ until it does.
      - A configuration of kind analog for each drawn block, with the pump
        figures taken from its extracted netlist.
      - Pending until the layouts exist.
+   * - 17
+     - Trapezoidal steps of about 18 ps put the tank 0.7% (17 MHz) low. Trim
+       and loop share the error, but every absolute frequency a bench
+       reports carries it.
+     - serious
+     - Every frequency figure comes from a run whose step, halved, moves it
+       by at most 0.05%. vco_tune reads at 4 ps (0.03% low). The loop runs
+       keep 20 ps in trim and loop alike, and one loop run at 10 ps is
+       recorded.
+     - vco_tuning from converged runs. `make half-step`, recorded in the
+       design notes (Loop step).
+   * - 18
+     - The tank gains 9 to 11.5 MHz over 150 ns after any start as the
+       varactor bias settles, so runs that start an oscillation read it
+       early and the loop starts far from its trim.
+     - serious
+     - Every run that reports a frequency or closes the loop starts from a
+       settle run of its corner and band, all nodes set by .ic at a zero
+       crossing of the inductor voltage, with only the filter nodes moved.
+     - lock_integer and lock_fractional. vco_tuning.
+   * - 19
+     - The local Kvco at the lock point was 913 MHz/V against the 600 that
+       the filter was sized for, which moves the crossover near 290 kHz.
+     - serious
+     - Varactors turned round, with the channels at VCTRL and the gates at a
+       quiet bias. The local slope at the lock point is 538 to 769 MHz/V
+       over the corners, so the filter stays as sized. Crossover and margin
+       from the measured slopes are in the design notes (Loop gain with the
+       measured Kvco).
+     - vco_tune prints the local Kvco at the lock point. loop_bandwidth and
+       loop_phase_margin, pending until the model exists.
+   * - 20
+     - The clock and output buffers are inverters DC-coupled to a tank whose
+       common mode sits above their threshold. CKO runs at 68% duty at typ
+       and stops at slow_hot and slow_cold.
+     - serious
+     - AC-coupled inverters held at their own threshold, with weak
+       cross-coupled inverters that switch both sides at the differential
+       crossing.
+     - Own row cko_duty at every corner, with the first divider cell as load.
+       loop_divider_counts in the loop runs, clocked through the buffer.
+   * - 21
+     - The divider cell misses every count at slow_hot and slow_cold, at
+       about 2.5 GHz against 2.7 GHz.
+     - serious
+     - A faster cell of 35 devices, against 54 and four capacitors.
+     - divider_ratio at 2.7 GHz at every corner.
+   * - 22
+     - A loop run costs about an hour of CPU, so loop_int cannot hold a
+       60-minute bench budget and CI runs for about two hours.
+     - serious
+     - reltol of 2e-3 and KLU in the loop runs, a smaller divider, the band
+       chosen from the VCO, bias and tank alone with one settle run of the
+       whole macro, and the two signs of loop_int in parallel. Each loop run
+       at most 45 minutes of CPU, each bench at most 60 minutes of wall time.
+     - The CPU of every run printed by the loop benches. The wall time
+       printed by .ci/run.
+   * - 25
+     - The varactor bias is a divider of VDDB plus a diode with 0.6 pF, so
+       the supply and the noise of the bias and gate resistors tune the
+       tank, and the tail gate line is unfiltered. vco_pn leaves all of
+       them out.
+     - serious
+     - Varactor gate bias behind 12 kOhm and 38 pF, tail gate behind 50 kOhm
+       and 3 pF. vco_tune and vco_pn carry the bias block and header, and
+       vco_pn adds the frequency noise of every node that tunes the tank.
+     - vco_phase_noise (stretch) from the whole noise.
+   * - 26
+     - An off band switch has its drain at VDD with the coupled tank swing
+       on it, about 1.6 V across its gate oxide at typ.
+     - serious
+     - Switch nodes held at VM when off and VLO when on, switch gates driven
+       through an RC from buffers on VDDB.
+     - Own row vco_oxide, the largest voltage across any VCO gate oxide at
+       most 1.32 V at every corner.
+   * - 29
+     - wakeup takes the final pump current 0.65 time constants after FS ends,
+       so a step of 10% at the end of FS would pass unseen.
+     - minor
+     - Final values from settled runs, the pump from a long run and the VCO
+       from a run of its own.
+     - wake_up.
+   * - 30
+     - Both varactor channels pump their second harmonic into VCTRL, whose
+       only capacitance is C3 at the filter: 11 mV peak to peak at 4.92 GHz
+       in the fractional loop at typ.
+     - minor
+     - A local MIM bypass on VCTRL inside the VCO.
+     - The loop runs, which print the VCTRL ripple (vctrl_ripple_mv).

@@ -250,30 +250,6 @@ proc edges::duty {times values threshold from to} {
     return [expr {$high / ([lindex $inside end 0] - [lindex $inside 0 0])}]
 }
 
-# peak-to-peak of a sampled waveform over a window
-proc edges::peak_to_peak {times values from to} {
-    if {[llength $times] != [llength $values]} {
-        error "need two equal lists of samples"
-    }
-    if {$to <= $from} {
-        error "empty window from $from to $to"
-    }
-    set high ""
-    set low ""
-    set count 0
-    foreach t $times v $values {
-        if {$t >= $from && $t <= $to} {
-            if {$high eq "" || $v > $high} {set high $v}
-            if {$low eq "" || $v < $low} {set low $v}
-            incr count
-        }
-    }
-    if {$count < 2} {
-        error "fewer than two samples between $from and $to"
-    }
-    return [expr {$high - $low}]
-}
-
 # share of each consecutive window that a waveform spends above a threshold;
 # returns end times and duties. A window with two rising crossings or more
 # is read over its whole cycles, from its first to its last rising crossing;
@@ -354,6 +330,51 @@ proc edges::window_duty {times values threshold from to width} {
         lappend ends $end
     }
     return [list $ends $duties]
+}
+
+# rising edges in each consecutive window: a rise passes above high after
+# the waveform was below low, and counts in the window where it passes high.
+# Returns end times and counts.
+proc edges::window_rises {times values low high from to width} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "need two equal lists of at least two samples"
+    }
+    if {$low > $high} {
+        error "low level $low lies above high level $high"
+    }
+    if {$width <= 0 || $to <= $from} {
+        error "empty windows from $from to $to by $width"
+    }
+    if {$from < [lindex $times 0] || $to > [lindex $times end]} {
+        error "windows from $from to $to lie outside the samples"
+    }
+    set count [expr {int(floor(($to - $from) / $width + 1e-9))}]
+    if {$count < 1} {
+        error "no whole window between $from and $to"
+    }
+    set counts [lrepeat $count 0]
+    set armed [expr {[lindex $values 0] < $low}]
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
+        if {$armed && $v1 >= $high} {
+            set t [expr {$t0 + ($high - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+            set w [expr {int(floor(($t - $from) / $width))}]
+            if {$w >= 0 && $w < $count} {
+                lset counts $w [expr {[lindex $counts $w] + 1}]
+            }
+            set armed 0
+        } elseif {$v1 < $low} {
+            set armed 1
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    set ends {}
+    for {set w 1} {$w <= $count} {incr w} {
+        lappend ends [expr {$from + $w * $width}]
+    }
+    return [list $ends $counts]
 }
 
 # last time a waveform lies outside a fixed band; fails if it ends outside

@@ -66,3 +66,21 @@ proc loopgain::crossover {loop} {
     lassign [loopgain::gain $middle $loop] re im
     list $middle [expr {180 + atan2($im, $re) * 180 / acos(-1)}]
 }
+
+# The drawn filter: rppd at 260 Ohm/sq, MIM at 1.5 fF/um2 and 0.04 fF/um of
+# edge, C3 with the VCO's 36 um bypass on VCTRL. Run as a script, it prints
+# the crossover and margin for each Kvco in MHz/V given on the line.
+proc loopgain::drawn {kvco} {
+    set unit [expr {35e-6 * 35e-6 * 1.5e-3 + 4 * 35e-6 * 0.04e-9}]
+    set bypass [expr {36e-6 * 36e-6 * 1.5e-3 + 4 * 36e-6 * 0.04e-9}]
+    dict create icp 200e-6 kvco $kvco n 94.23 \
+        r1 [expr {260 * 15.94 / 4}] c1 [expr {1644 * $unit}] c2 [expr {97 * $unit}] \
+        r2 [expr {260 * 20.72 / 4}] c3 [expr {10 * $unit + $bypass}]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    foreach mhz $argv {
+        lassign [loopgain::crossover [loopgain::drawn [expr {$mhz * 1e6}]]] hertz degrees
+        puts [format "kvco %s MHz/V: crossover %.1f kHz, margin %.1f deg" $mhz [expr {$hertz / 1e3}] $degrees]
+    }
+}

@@ -90,3 +90,55 @@ proc pn::device {netlist subckt device} {
     }
     error "no device $device in subcircuit $subckt"
 }
+
+# solution x of rows . x = values, by elimination with partial pivoting;
+# a pivot below 1e-9 of the largest entry counts as singular
+proc pn::solve {rows values} {
+    set n [llength $values]
+    if {$n == 0 || [llength $rows] != $n} {
+        error "need as many rows as values, not [llength $rows] and $n"
+    }
+    set a {}
+    set scale 0.0
+    foreach row $rows value $values {
+        if {[llength $row] != $n} {
+            error "row '$row' has [llength $row] entries, not $n"
+        }
+        foreach entry [list {*}$row $value] {
+            pn::number entry $entry
+        }
+        foreach entry $row {
+            set scale [expr {max($scale, abs($entry))}]
+        }
+        lappend a [list {*}$row $value]
+    }
+    for {set c 0} {$c < $n} {incr c} {
+        set best $c
+        for {set r [expr {$c + 1}]} {$r < $n} {incr r} {
+            if {abs([lindex $a $r $c]) > abs([lindex $a $best $c])} {
+                set best $r
+            }
+        }
+        if {abs([lindex $a $best $c]) <= 1e-9 * $scale} {
+            error "the rows are singular in column $c"
+        }
+        set pivot [lindex $a $best]
+        lset a $best [lindex $a $c]
+        lset a $c $pivot
+        for {set r [expr {$c + 1}]} {$r < $n} {incr r} {
+            set factor [expr {[lindex $a $r $c] / double([lindex $pivot $c])}]
+            for {set k $c} {$k <= $n} {incr k} {
+                lset a $r $k [expr {[lindex $a $r $k] - $factor * [lindex $pivot $k]}]
+            }
+        }
+    }
+    set x [lrepeat $n 0.0]
+    for {set r [expr {$n - 1}]} {$r >= 0} {incr r -1} {
+        set sum [lindex $a $r $n]
+        for {set k [expr {$r + 1}]} {$k < $n} {incr k} {
+            set sum [expr {$sum - [lindex $a $r $k] * [lindex $x $k]}]
+        }
+        lset x $r [expr {$sum / double([lindex $a $r $r])}]
+    }
+    return $x
+}

@@ -95,10 +95,11 @@ proc snapshot::crossing {raw plus minus} {
 }
 
 # level of every circuit node at the instant where the voltage across the
-# tank inductor rises through zero, as a dict node -> volts. There the
-# inductor current peaks and equals the drop across its series resistor, so
-# an operating point that forces these levels starts the inductor with its
-# own current. Device-internal nodes (with #) are left to that operating point.
+# tank inductor (plus to its inner node minus) rises through zero, as a dict
+# node -> volts. There the inductor current peaks and equals the drop across
+# its series resistor. The inner node is left out: forced as well, it let the
+# operating point start the inductor with no current and the tank from about
+# 60 mV. Device-internal nodes (with #) are left to the operating point too.
 proc snapshot::state {raw plus minus} {
     lassign [snapshot::crossing $raw $plus $minus] index fraction
     set state {}
@@ -107,6 +108,7 @@ proc snapshot::state {raw plus minus} {
         if {![regexp {^v\((.+)\)$} $name -> node]} {
             error "voltage vector $name is not named v(node)"
         }
+        if {$node eq $minus} continue
         set values [snapshot::column $raw $name]
         set v0 [lindex $values $index]
         dict set state $node [expr {$v0 + $fraction * ([lindex $values [expr {$index + 1}]] - $v0)}]

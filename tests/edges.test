@@ -260,25 +260,6 @@ test duty-one-period {a window holding one rising crossing fails} -body {
     edges::duty $t $v 0.6 0.5e-9 1.5e-9
 } -returnCodes error -match glob -result {fewer than two rising*}
 
-test peak-known {peak-to-peak of the sine over whole periods} -body {
-    lassign [sine 1e8 0] t v
-    near [edges::peak_to_peak $t $v 0 5e-8] 1.0 1e-3
-} -result 1
-
-test peak-window {a window on the rising quarter sees half the swing} -body {
-    lassign [sine 1e8 0] t v
-    near [edges::peak_to_peak $t $v 1e-8 1.25e-8] 0.5 1e-3
-} -result 1
-
-test peak-empty {a window with no samples fails} -body {
-    lassign [sine 1e8 0] t v
-    edges::peak_to_peak $t $v 2e-7 3e-7
-} -returnCodes error -match glob -result {fewer than two*}
-
-test peak-reversed {a reversed window fails} -body {
-    edges::peak_to_peak {0 1} {0 1} 1 0
-} -returnCodes error -match glob -result {empty window*}
-
 # square-ish clock: the sine above a threshold a quarter of its swing up is
 # high for a third of each period
 test duty-known {a third of each cycle above the threshold, over whole cycles} -body {
@@ -316,6 +297,36 @@ test duty-width {a window of no width fails} -body {
     lassign [sine 1e8 0] t v
     edges::window_duty $t $v 0.6 0 1e-7 0
 } -returnCodes error -match glob -result {empty windows*}
+
+test rises-known {rising edges of a 100 MHz sine in 25 ns windows} -body {
+    lassign [sine 1e8 0.3] t v
+    edges::window_rises $t $v 0.6 0.6 0 1e-7 2.5e-8
+} -result {{2.5e-8 5e-8 7.5e-8 1e-7} {2 3 2 3}}
+
+test rises-hysteresis {a ripple that spans the threshold counts only without hysteresis} -body {
+    set t {}
+    set v {}
+    for {set i 0} {$i <= 1000} {incr i} {
+        lappend t [expr {$i * 1e-10}]
+        lappend v [expr {0.6 + 0.01 * sin(2 * acos(-1) * 1e9 * $i * 1e-10 + 0.1)}]
+    }
+    list [lindex [edges::window_rises $t $v 0.5 0.7 0 1e-7 5e-8] 1] \
+        [lindex [edges::window_rises $t $v 0.6 0.6 0 1e-7 5e-8] 1]
+} -result {{0 0} {50 50}}
+
+test rises-levels {a low level above the high one fails} -body {
+    lassign [sine 1e8 0] t v
+    edges::window_rises $t $v 0.7 0.5 0 1e-7 2.5e-8
+} -returnCodes error -match glob -result {low level 0.7 lies above*}
+
+test rises-outside {windows past the samples fail} -body {
+    lassign [sine 1e8 0] t v
+    edges::window_rises $t $v 0.6 0.6 0 2e-7 2.5e-8
+} -returnCodes error -match glob -result {*outside the samples}
+
+test rises-ragged {unequal lists fail} -body {
+    edges::window_rises {0 1 2} {0 1} 0.5 0.5 0 2 1
+} -returnCodes error -match glob -result {need two equal lists*}
 
 test entry-known {the band is entered after the last value outside it} -body {
     edges::band_entry {1 2 3 4 5} {0.7 0.52 0.56 0.5 0.49} 0.45 0.55

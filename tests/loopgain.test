@@ -32,4 +32,15 @@ test gain-garbled {a value that is no number fails} -body {
     loopgain::gain 1e5 [dict replace $planned kvco fast]
 } -returnCodes error -match glob -result {kvco is 'fast'*}
 
+test drawn-600 {the drawn filter at 600 MHz/V crosses near the planned 200 kHz} -body {
+    lassign [loopgain::crossover [loopgain::drawn 600e6]] hertz degrees
+    list [expr {$hertz > 190e3 && $hertz < 205e3}] [expr {$degrees > 58 && $degrees < 62}]
+} -result {1 1}
+
+test drawn-doubled {twice the Kvco raises the crossover by more than half} -body {
+    set low [lindex [loopgain::crossover [loopgain::drawn 600e6]] 0]
+    set high [lindex [loopgain::crossover [loopgain::drawn 1200e6]] 0]
+    expr {$high / $low > 1.5 && $high / $low < 2.0}
+} -result 1
+
 cleanupTests

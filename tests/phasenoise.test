@@ -98,4 +98,36 @@ test device-subckt {a subcircuit the netlist lacks fails} -body {
     pn::device [slurp [file join $cases vco_devices.spice]] vco xmp1
 } -returnCodes error -match glob -result {no subcircuit vco*}
 
+test solve-known {a coupled system of three moves} -body {
+    set x [pn::solve {{10 0 0} {2 10 0} {5 5 10}} {-5 9 37.5}]
+    list [near [lindex $x 0] -0.5 1e-12] [near [lindex $x 1] 1.0 1e-12] [near [lindex $x 2] 3.5 1e-12]
+} -result {1 1 1}
+
+test solve-order {the rows in either order give the same solution} -body {
+    set a [pn::solve {{1 3} {4 2}} {7 8}]
+    set b [pn::solve {{4 2} {1 3}} {8 7}]
+    list [near [lindex $a 0] 1.0 1e-12] [near [lindex $a 1] 2.0 1e-12] \
+        [near [lindex $b 0] 1.0 1e-12] [near [lindex $b 1] 2.0 1e-12]
+} -result {1 1 1 1}
+
+test solve-pivot {a zero on the diagonal is pivoted, not divided by} -body {
+    pn::solve {{0 2} {3 0}} {4 9}
+} -result {3.0 2.0}
+
+test solve-singular {two moves that shift the nodes alike fail} -body {
+    pn::solve {{1 2} {2 4}} {1 2}
+} -returnCodes error -match glob -result {*singular*}
+
+test solve-ragged {a row of the wrong length fails} -body {
+    pn::solve {{1 2} {3}} {1 2}
+} -returnCodes error -match glob -result {row '3' has 1 entries*}
+
+test solve-garbled {an entry that is no number fails} -body {
+    pn::solve {{1 0} {0 nan}} {1 2}
+} -returnCodes error -match glob -result {entry 'nan'*}
+
+test solve-empty {no rows fail} -body {
+    pn::solve {} {}
+} -returnCodes error -match glob -result {need as many rows*}
+
 cleanupTests

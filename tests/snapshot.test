@@ -57,17 +57,17 @@ test crossing-none {a waveform that never rises through zero fails} -body {
     snapshot::crossing $raw a lp
 } -returnCodes error -match glob -result {*never rises through zero*}
 
-test state-known {the state holds the interpolated levels of circuit nodes only} -body {
+test state-known {the state holds the interpolated levels of circuit nodes but the inductor's inner node} -body {
     set raw [snapshot::read_raw [file join $cases raw_good.txt]]
     set state [snapshot::state $raw lp xt.mid]
     list [dict keys $state] [near [dict get $state a] 1.5 1e-12] [near [dict get $state lp] 0.6 1e-12]
-} -result {{lp xt.mid a} 1 1}
+} -result {{lp a} 1 1}
 
 test shift-known {a shift moves the named nodes and no other} -body {
     set raw [snapshot::read_raw [file join $cases raw_good.txt]]
-    set state [snapshot::shift [snapshot::state $raw lp xt.mid] {a xt.mid} -0.05]
-    list [near [dict get $state a] 1.45 1e-12] [near [dict get $state xt.mid] 0.55 1e-12] [near [dict get $state lp] 0.6 1e-12]
-} -result {1 1 1}
+    set state [snapshot::shift [snapshot::state $raw lp xt.mid] {a} -0.05]
+    list [near [dict get $state a] 1.45 1e-12] [near [dict get $state lp] 0.6 1e-12]
+} -result {1 1}
 
 test shift-unknown {a shift of a node the snapshot lacks fails} -body {
     set raw [snapshot::read_raw [file join $cases raw_good.txt]]
