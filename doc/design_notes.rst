@@ -299,8 +299,8 @@ alone the duty was 72% at slow_cold, since the tank's even harmonics move
 each single-ended crossing. Two weak cross-coupled inverters now switch the
 two first-stage outputs of each buffer together at the differential
 crossing. First stages of 2 by 1 um could not drive the second stage at
-slow_cold and were doubled. CKO duty is 50.3 to 52.1% over the five corners
-(vco_tune, own row cko_duty).
+slow_cold and were doubled. CKO duty is 50.1 to 52.7% over the five corners
+(vco_tune in the CI run of commit 3304f06, own row cko_duty).
 
 Band switch oxide
 -----------------
@@ -312,7 +312,7 @@ resistor divider of VDDB, and the switch gates come from buffers on VDDB
 through an RC, so no tank ripple reaches an inverter whose gate sits at a
 rail. The largest voltage across any VCO gate oxide is now 1.08 V at the slow
 corners, 1.20 V at typ and 1.32 V at the fast corners, which is the supply
-there (vco_tune, own row vco_oxide).
+there (vco_tune in the CI run of commit 3304f06, own row vco_oxide).
 
 Varactor bias and its noise
 ---------------------------
@@ -433,14 +433,29 @@ at typ, 1.26 ns at slow_hot). The first cell did the same. A release retimed
 to the CK high phase would close it, but kit flip-flops take 168 ps at typ
 against a half period of 185 ps, so it stays open.
 
+Divider on the VCO's clock at slow_cold
+---------------------------------------
+
+The fractional loop at slow_cold ran up to 2.56 GHz with 19 of 40 counts
+wrong, while the chain counts right there in div_ratio. The VCO's clock
+buffer runs from VDDB, and at slow_cold CKO swings only 0.05 to 0.94 V at
+about 50% duty. In a 45 ns rerun of the loop deck from its own start, the
+first cell's output toggled about every four CK cycles instead of every two,
+so the first DIV edge came a whole count late. div_ratio clocks the chain
+from kit inverters at the full supply and cannot see this. The fix, a clock
+of full swing on the divider's supply or a first cell that takes the
+buffer's swing, and div_ratio clocked through the VCO's own buffer, are
+still to come, and the slow_cold loop rows stay in signoff/pending.
+
 Loop gain with the measured Kvco
 --------------------------------
 
 The filter was sized for 600 MHz/V, and the first cut's varactors gave a
 local Kvco of 913 MHz/V at the typ lock point, which would move the
-crossover near 290 kHz. The reworked varactors give 538 to 769 MHz/V at the
-lock point over the corners (vco_tune, a 20 mV span), and the loop bench's
-own trim read 576 MHz/V at typ, so the filter stays as sized. The crossover
+crossover near 290 kHz. The reworked varactors give 528 to 765 MHz/V at the
+lock point over the corners (vco_tune over a 20 mV span, in the CI run of
+commit 3304f06), and the loop bench's own trim read 578 MHz/V at typ, so
+the filter stays as sized. The crossover
 and phase margin of the open loop with the drawn filter and the pump's
 200 uA, from `tclsh scripts/loopgain.tcl` with each corner's slope:
 
@@ -452,27 +467,27 @@ and phase margin of the open loop with the drawn filter and the pump's
      - Crossover (kHz)
      - Margin (degrees)
    * - typ
-     - 571.5
-     - 189.1
+     - 570.2
+     - 188.8
      - 60.2
    * - slow_hot
-     - 687.1
-     - 223.0
-     - 59.8
+     - 683.4
+     - 221.9
+     - 59.9
    * - slow_cold
-     - 769.2
-     - 246.5
+     - 764.6
+     - 245.2
      - 59.3
    * - fast_cold
-     - 573.0
-     - 189.6
+     - 577.6
+     - 190.9
      - 60.2
    * - fast_hot
-     - 538.4
-     - 179.3
-     - 60.2
+     - 528.2
+     - 176.3
+     - 60.1
 
-The slow corners cross above 220 kHz and fast_hot just below 180 kHz, at the
+The slow corners cross above 220 kHz and fast_hot below 180 kHz, at the
 pump's nominal current. loop_bandwidth and loop_phase_margin are judged by
 the model, which is not built yet, so they stay in signoff/pending. PRE and
 the filter are unchanged, so the filter's settling at the end of PRE is as
@@ -481,13 +496,65 @@ before.
 Loop run time
 -------------
 
-A 1.6 us run of the whole macro holds about 500 PSP transistors, each
-evaluated at every time point. With the configuration's reltol of 1e-4 and
-Gear steps of 4 ps a loop run would have taken about four hours of CPU. The
-loop benches use ngspice's default reltol of 1e-3 and trapezoidal steps of up
-to 20 ps in both their trim and loop runs, which brings a run to about one
-hour. In the run of `.ci/run` on commit db68699 the two integer loop runs
-took 3699 and 3740 s of CPU and the fractional one 3768 s, besides four
-settle runs of 200 ns and five rounds of trim runs for each bench. The plan's budget of 15 minutes of CPU for loop_frac is not met, and
-`make test` takes about two hours on 8 cores against the 30 minutes that CI
-aims at.
+A 1.6 us run of the whole macro evaluates every PSP transistor at every time
+point. With the configuration's reltol of 1e-4 and Gear steps of 4 ps a loop
+run would have taken about four hours of CPU. The first cut used ngspice's
+default reltol of 1e-3 and trapezoidal steps of up to 20 ps, which brought a
+run to about one hour: in the run of `.ci/run` on commit db68699 the two
+integer loop runs took 3699 and 3740 s of CPU and the fractional one 3768 s,
+and `make test` took about two hours on 8 cores.
+
+The loop runs now use reltol of 2e-3 and KLU, and the divider cells have 35
+and 36 transistors against 54 and four capacitors. The band is chosen from
+eight 200 ns runs of the VCO, bias and tank with the first divider cell as
+load, and the whole macro has one settle run, in the chosen band, from which
+every trim and loop run starts. The two signs of loop_int run side by side.
+In the run of `.ci/run` on commit 3304f06 each loop run printed 1669 to
+1965 s, the loop benches took 39 to 45 minutes of wall time, and `make test`
+63 minutes, with every bench of the configuration sharing the 8 cores.
+
+The figures that the benches print as cpu_s are ngspice's total analysis
+time, which is elapsed time, not CPU. A loop deck at half the step,
+rerun on its own at low priority beside other work, printed 4510 s where the
+process had 1980 s of CPU, and the band runs printed 1600 to 1800 s per bench
+in the CI run against 461 s in an earlier loop_int run on a less loaded
+machine. So the printed figures hold CPU only on an idle machine, and the
+CPU of the loop runs in the CI run is not known from them. Reading ngspice's
+CPU time in place of its analysis time is still to be done.
+
+Loop step
+---------
+
+`make half-step` reruns loop_int at typ with a maximum step of 10 ps in
+every run of the bench. Its one run so far ended at the bench's time-out of
+60 minutes, while five fractional loop benches and the integer one at 20 ps
+ran beside it, after it had written its loop decks. Those two decks were
+then run with ngspice on their own. Their phase error was read from their
+waveforms as the bench defines it, the largest offset from each of the last
+20 REF rising edges to the nearest DIV rising edge, by a script kept outside
+the project that gives the bench's own figures for the two 20 ps runs of the
+CI run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Start offsets (MHz)
+     - Phase error, + start (ns)
+     - Phase error, - start (ns)
+     - phase_error_ns
+   * - 20 ps (CI run of 3304f06)
+     - +2.09, -1.98
+     - 0.112
+     - 0.964
+     - 0.964
+   * - 10 ps (decks of `make half-step`)
+     - +2.04, -1.99
+     - 0.144
+     - 0.856
+     - 0.856
+
+The half step moved phase_error_ns by 11%, under the 20% that the plan asks
+of the loop runs' step. The trim at 10 ps put the target at 0.6105 V against
+0.6353 V at 20 ps, the trapezoidal error of about 14 MHz that trim and loop
+share. Each 10 ps loop run took about 33 minutes of CPU.

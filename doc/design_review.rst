@@ -164,7 +164,7 @@ until it does.
        the filter was sized for, which moves the crossover near 290 kHz.
      - serious
      - Varactors turned round, with the channels at VCTRL and the gates at a
-       quiet bias. The local slope at the lock point is 538 to 769 MHz/V
+       quiet bias. The local slope at the lock point is 528 to 765 MHz/V
        over the corners, so the filter stays as sized. Crossover and margin
        from the measured slopes are in the design notes (Loop gain with the
        measured Kvco).
@@ -185,7 +185,9 @@ until it does.
        about 2.5 GHz against 2.7 GHz.
      - serious
      - A faster cell of 35 devices, against 54 and four capacitors.
-     - divider_ratio at 2.7 GHz at every corner.
+     - divider_ratio at 2.7 GHz at every corner, on a full-swing clock.
+       loop_divider_counts on the VCO's clock, which still fails at
+       slow_cold and stands in signoff/pending.
    * - 22
      - A loop run costs about an hour of CPU, so loop_int cannot hold a
        60-minute bench budget and CI runs for about two hours.
@@ -194,7 +196,8 @@ until it does.
        chosen from the VCO, bias and tank alone with one settle run of the
        whole macro, and the two signs of loop_int in parallel. Each loop run
        at most 45 minutes of CPU, each bench at most 60 minutes of wall time.
-     - The CPU of every run printed by the loop benches. The wall time
+     - The time of every run printed by the loop benches, which is still
+       ngspice's elapsed analysis time and not its CPU. The wall time
        printed by .ci/run.
    * - 25
      - The varactor bias is a divider of VDDB plus a diode with 0.6 pF, so

@@ -6,7 +6,7 @@ aster-lock is a 2.45 GHz delta-sigma fractional-N frequency synthesizer hard mac
  REF ──► pfd ──UP/DN──► cp ──OUT──► loop_filter ──VCTRL──► vco ──► OUTP/OUTN
           ▲  EN            ▲ PRE      ▲ PRE (C1 plate)     │ BAND[1:0]
           │ DIV            │                               ▼
-          └──────────── divider (6 x div23, RST) ◄── VCO clock (buffered)
+          └──── divider (2 x div23, 4 x div23s, RST) ◄── VCO clock (buffered)
                  ▲ P[5:0]                 │ DIV
    MASH (clock DIV) ◄── sequencer (clock REF) ◄── PD, NINT, FRAC, FRAC_EN
                             │ FS, PRE, RST, EN
@@ -17,25 +17,30 @@ This release is the whole synthesizer at transistor level. The leaf cells are xs
 
 ## Results
 
-The figures below come from a run of `.ci/run` on a clean clone of commit db68699 (its build/signoff/aster_lock/spec folder). The loop benches of the other corners were stopped by hand in that run, since at the load of a whole run they would have ended after the time this release had, so the loop rows hold typ only and the run has no verdict. The loop rows at typ are from that run. Its loop benches counted 1 and 4 wrong divider counts by counting tank edges between DIV edges, which flips a count whenever a DIV edge lands near a tank edge. The counts above were taken again from the run's own waveforms with the clock-phase count that replaced it. The integer loop runs took 3699 and 3740 s of CPU and the fractional one 3768 s. The wake-up and VCO phase-noise rows come from `signoff sim` runs on the reworked VCO at the corners they fill, and were not run on it at the others. Every figure is from the schematic with estimated wire loads. Noise figures are estimates from .noise, since ngspice has no periodic noise analysis. Rows that are not met stand in signoff/pending.
+The figures below come from a run of `.ci/run` on a clean clone of commit 3304f06 (its build/signoff/aster_lock/spec folder), which ended SIGNOFF OPEN after 3774 s of wall time on 8 cores. Every figure is from the schematic with estimated wire loads. Noise figures are estimates from .noise, since ngspice has no periodic noise analysis. Rows that are not met stand in signoff/pending with their reasons. The integer loop runs only at typ, as its row asks.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
 | Pump noise at 1 MHz (pA/rtHz) | at most 15 | 8.17 | 8.04 | 6.79 | 8.32 | 10.48 |
 | Pump mismatch (%) | at most 3 | 0.40 | 1.30 | 0.45 | 0.39 | 1.77 |
 | Pump mismatch, worst of 30 samples (%) | at most 3 | 1.43 | | | | |
-| VCO band cover margin (MHz) | at least 0 | 44.1 | 47.1 | 27.7 | 61.2 | 20.9 |
-| Kvco near 2.45 GHz (MHz/V) | | 507 | 778 | 829 | 592 | 579 |
-| Wake-up (us) | at most 2 | 0.52 | | 0.64 | | 0.42 |
-| Power-down current (uA) | at most 5 | | | | | 3.86 |
+| VCO band cover margin (MHz) | at least 0 | 39.3 | 32.4 | 40.0 | 71.5 | 38.4 |
+| Local Kvco at the lock point (MHz/V) | | 570 | 683 | 765 | 578 | 528 |
+| CKO duty (%) | 45 to 55 | 51.3 | 52.7 | 51.6 | 50.3 | 50.1 |
+| Largest voltage across a VCO gate oxide (V) | at most 1.32 | 1.20 | 1.08 | 1.08 | 1.32 | 1.32 |
+| Wake-up (us) | at most 2 | 0.52 | 0.60 | 0.64 | 0.44 | 0.42 |
+| Power-down current (uA) | at most 5 | | | | | 3.80 |
 | Reset pulse of the pfd (ps) | 150 to 350 | 216 | 313 | 329 | 155 | 152 |
-| Divider miscounts with P stepping at both ends of its window (of 6) | 0 | 0 | 6 | 6 | 0 | 0 |
-| Integer loop phase error, worst of both start signs (ns) | at most 1.0 | 3.00 | | | | |
-| Fractional loop phase error (ns) | at most 2.0 | 3.21 | | | | |
-| Fractional loop pull ratio | at most 0.5 | 0.32 | | | | |
-| Divider counts off the modulator's sequence in the fractional loop (of 40) | 0 | 0 | | | | |
-| Power locked to the fractional ratio (mW) | at most 11 | 5.34 | | | | |
-| VCO phase noise at 1 MHz, estimate (dBc/Hz) | stretch, at most -110 | -91.9 | | -95.1 | | -92.2 |
+| Divider miscounts with P stepping at both ends of its window (of 6) | 0 | 0 | 0 | 0 | 0 | 0 |
+| First DIV edge after release, less one count (ns) | -1 to 1 | 0.05 | 0.70 | 0.68 | -0.31 | -0.24 |
+| Integer loop phase error, worst of both start signs (ns) | at most 1.0 | 0.964 | | | | |
+| Fractional loop phase error (ns) | at most 2.0 | 0.59 | 0.90 | 45.1 | 0.64 | 0.65 |
+| Fractional loop pull ratio | at most 0.5 | 0.20 | 0.34 | 47.1 | 0.77 | 0.86 |
+| Divider counts off the modulator's sequence in the fractional loop (of 40) | 0 | 0 | 0 | 19 | 0 | 0 |
+| Power locked to the fractional ratio (mW) | at most 11 | 5.36 | | | | |
+| VCO phase noise at 1 MHz, estimate (dBc/Hz) | stretch, at most -110 | -91.9 | -96.2 | -95.1 | -90.5 | -92.2 |
+
+The integer loop ended 0.112 ns off from the start 2 MHz above its target and 0.964 ns off from the start 2 MHz below it. At slow_cold the first divider cell does not follow the VCO's clock, which swings only 0.05 to 0.94 V there, so the fractional loop does not lock at that corner. The phase-noise estimate is set by the tail gate line of the VCO, which tunes the tank through its swing (doc/design_notes.rst). A rerun of the integer loop at half the step is recorded in the design notes (Loop step). In that CI run the loop benches took 39 to 45 minutes of wall time each, with the other benches running beside them. The cpu_s figures that the benches print are ngspice's analysis time, which is elapsed time and holds CPU only on an idle machine (design notes, Loop run time).
 
 ## Ports
 
@@ -69,7 +74,7 @@ Until the sequencer exists, the analog top aster_lock_analog also takes FS, PRE,
 | aster_lock_analog | spice/aster_lock_analog.spice | the analog top with estimated wire loads between blocks |
 | aster_lock_mash | rtl/aster_lock_mash.sv | MASH 1-1-1, 10-bit accumulators, noise cancellation, P = NINT - 64 + y registered on the DIV rising edge |
 
-P must arrive between 0.1 ns and 20 ns after the DIV rising edge, while no cell of the divider reads it. The divider leaves reset four VCO cycles into its count, which makes up for the release latency, so its first DIV rising edge comes about N VCO cycles after RST falls. The design notes of the first cut are in doc/design_notes.rst, and the design review of the plan is in doc/design_review.rst.
+P must arrive between 0.1 ns and 20 ns after the DIV rising edge, while no cell of the divider reads it. The divider leaves reset four VCO cycles into its count, which makes up for the release latency, so its first DIV rising edge comes about N VCO cycles after RST falls. The design notes are in doc/design_notes.rst, and the design review of the plan is in doc/design_review.rst.
 
 ## Commands
 
@@ -80,7 +85,7 @@ P must arrive between 0.1 ns and 20 ns after the DIV rising edge, while no cell 
 | `make test` | runs the unit tests, then `signoff run` whole on each configuration in signoff/, then prints signoff/pending |
 | `make half-step` | runs the integer loop at typ at half the loop benches' step and writes its figures to build/half_step.txt |
 
-`make test` is what CI runs (.ci/run). A loop run of the whole macro holds about 500 PSP transistors over 1.6 us and takes an hour or more of CPU, so `make test` takes about two hours on 8 cores, well over the 30 minutes that CI aims at.
+`make test` is what CI runs (.ci/run), which prints its wall time at the end. A loop run simulates the whole macro at transistor level over 1.6 us. In the run of the results above, `make test` took 63 minutes on 8 cores. `make half-step` ended at the bench's time-out of 60 minutes in its one run so far, which shared the machine with other loop runs, and its loop decks were then run on their own (design notes, Loop step).
 
 ## Tools
 
