@@ -493,6 +493,15 @@ the model, which is not built yet, so they stay in signoff/pending. PRE and
 the filter are unchanged, so the filter's settling at the end of PRE is as
 before.
 
+Schematics without wires
+------------------------
+
+Every leaf schematic, from the first cut on, joins its devices by a net label
+on each pin and holds no wire, so xschem netlists them right but a designer
+cannot read them as circuits. They are to be redrawn with wires, with labels
+only on ports and long nets, and the item stands in signoff/pending until
+then.
+
 Loop run time
 -------------
 

@@ -250,11 +250,9 @@ proc edges::duty {times values threshold from to} {
     return [expr {$high / ([lindex $inside end 0] - [lindex $inside 0 0])}]
 }
 
-# share of each consecutive window that a waveform spends above a threshold;
-# returns end times and duties. A window with two rising crossings or more
-# is read over its whole cycles, from its first to its last rising crossing;
-# one with fewer gives the plain share of its time, 0 or 1 for a stuck line.
-proc edges::window_duty {times values threshold from to width} {
+# number of whole windows of a width from one time to another, inside the
+# samples of a waveform
+proc edges::window_count {times values from to width} {
     if {[llength $times] != [llength $values] || [llength $times] < 2} {
         error "need two equal lists of at least two samples"
     }
@@ -268,6 +266,15 @@ proc edges::window_duty {times values threshold from to width} {
     if {$count < 1} {
         error "no whole window between $from and $to"
     }
+    return $count
+}
+
+# share of each consecutive window that a waveform spends above a threshold;
+# returns end times and duties. A window with two rising crossings or more
+# is read over its whole cycles, from its first to its last rising crossing;
+# one with fewer gives the plain share of its time, 0 or 1 for a stuck line.
+proc edges::window_duty {times values threshold from to width} {
+    set count [edges::window_count $times $values $from $to $width]
     # plain share of time above the threshold, one pass over the samples
     for {set w 0} {$w < $count} {incr w} {
         set above($w) 0.0
@@ -336,22 +343,10 @@ proc edges::window_duty {times values threshold from to width} {
 # the waveform was below low, and counts in the window where it passes high.
 # Returns end times and counts.
 proc edges::window_rises {times values low high from to width} {
-    if {[llength $times] != [llength $values] || [llength $times] < 2} {
-        error "need two equal lists of at least two samples"
-    }
     if {$low > $high} {
         error "low level $low lies above high level $high"
     }
-    if {$width <= 0 || $to <= $from} {
-        error "empty windows from $from to $to by $width"
-    }
-    if {$from < [lindex $times 0] || $to > [lindex $times end]} {
-        error "windows from $from to $to lie outside the samples"
-    }
-    set count [expr {int(floor(($to - $from) / $width + 1e-9))}]
-    if {$count < 1} {
-        error "no whole window between $from and $to"
-    }
+    set count [edges::window_count $times $values $from $to $width]
     set counts [lrepeat $count 0]
     set armed [expr {[lindex $values 0] < $low}]
     set t0 [lindex $times 0]
