@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist sim half-step test unit signoff pending clean
+.PHONY: all netlist sim half-step crossed test unit signoff pending clean
 # xschem runs started together can cut a netlist short
 .NOTPARALLEL:
 
@@ -29,6 +29,11 @@ sim: all
 # loop_int at typ with half the maximum step, for the convergence record
 half-step: all
 	LOOP_STEP_PS=10 signoff sim signoff/aster_lock.toml loop_int --corner typ | tee build/half_step.txt
+
+# each block's shortest bench at the crossed corners, outside CI
+crossed: all
+	tclsh scripts/crossed.tcl run
+	tclsh scripts/crossed.tcl table
 
 unit:
 	tclsh tests/all.tcl

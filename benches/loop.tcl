@@ -66,17 +66,10 @@ proc write_deck {path lines} {
     return $path
 }
 
-proc cpu_seconds {log} {
-    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> seconds]} {
-        error "no analysis time in the ngspice log"
-    }
-    return $seconds
-}
-
 set cpu {}
 proc note_cpu {name log} {
     global cpu
-    dict set cpu $name [cpu_seconds $log]
+    dict set cpu $name [sim::cpu_seconds $log]
 }
 
 # supply, reference current and the reference clock through a kit buffer
@@ -210,7 +203,7 @@ set band ""
 set centre [expr {($vlow + $vhigh) / 2}]
 set band_seconds 0.0
 foreach log $logs {
-    set band_seconds [expr {$band_seconds + [cpu_seconds $log]}]
+    set band_seconds [expr {$band_seconds + [sim::cpu_seconds $log]}]
 }
 dict set cpu band $band_seconds
 foreach b {0 1 2 3} {
@@ -299,7 +292,7 @@ proc trim_round {round names voltages} {
     set logs [sim::run_all $decks]
     set seconds 0.0
     foreach log $logs {
-        set seconds [expr {$seconds + [cpu_seconds $log]}]
+        set seconds [expr {$seconds + [sim::cpu_seconds $log]}]
     }
     dict set cpu $round $seconds
     lmap path $decks {tank_frequency $path tank.txt vt $trim_from $trim_stop}

@@ -151,8 +151,8 @@ proc run_decks {decks} {
             fail $logs
         }
         foreach deck $batch log $logs {
-            if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> seconds]} {
-                fail "no analysis time in the log of $deck"
+            if {[catch {sim::cpu_seconds $log} seconds]} {
+                fail "$seconds, in the log of $deck"
             }
             set cpu [expr {$cpu + $seconds}]
         }

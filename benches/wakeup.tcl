@@ -52,11 +52,7 @@ set cpu 0.0
 
 proc cpu_of {log} {
     global cpu
-    set times [regexp -all -inline {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log]
-    if {[llength $times] == 0} {
-        error "no analysis time in the log"
-    }
-    set cpu [expr {$cpu + [lindex $times end]}]
+    set cpu [expr {$cpu + [sim::cpu_seconds $log]}]
 }
 
 proc edge {level at} {

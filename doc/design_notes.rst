@@ -496,11 +496,16 @@ before.
 Schematics without wires
 ------------------------
 
-Every leaf schematic, from the first cut on, joins its devices by a net label
-on each pin and holds no wire, so xschem netlists them right but a designer
-cannot read them as circuits. They are to be redrawn with wires, with labels
-only on ports and long nets, and the item stands in signoff/pending until
-then.
+Every leaf schematic, from the first cut on, joined its devices by a net
+label on each pin and held no wire, so xschem netlisted them right but a
+designer could not read them as circuits. loop_filter, pfd and bias are now
+drawn with wires, with labels only on ports, supplies and the bias and
+control lines that run across the sheet. For each, netgen with the kit's
+setup file compared the netlist that xschem made before and after the
+redraw and reported that the circuits match uniquely. netgen leaves the
+cparasitic wire loads out of that comparison, and they kept their names and
+values. vco, cp, div23 and div23s still hold no wire and stand in
+signoff/pending.
 
 Loop run time
 -------------

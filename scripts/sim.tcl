@@ -7,7 +7,9 @@ proc sim::run_all {decks {tolerated {}}} {
     foreach deck $decks {
         set dir [file dirname [file normalize $deck]]
         set log [file rootname [file normalize $deck]].log
-        set command {cd "$1" && exec ngspice -b "$2" > "$3" 2>&1}
+        # the shell's times builtin gives the run's CPU, which ngspice's
+        # own "Total analysis time" does not (it is elapsed time)
+        set command {cd "$1" || exit 1; ngspice -b "$2" > "$3" 2>&1; status=$?; echo "cpu times:" >> "$3"; times >> "$3"; exit $status}
         lappend pipes [open |[list sh -c $command sh $dir [file tail $deck] $log] r]
     }
     set failures {}
@@ -28,6 +30,21 @@ proc sim::run_all {decks {tolerated {}}} {
         lappend logs $text
     }
     return $logs
+}
+
+# user and system CPU of the ngspice run whose log this is
+proc sim::cpu_seconds {log} {
+    if {![regexp {cpu times:\n\S+ \S+\n(\S+) (\S+)\n} $log -> user system]} {
+        error "no cpu times in the ngspice log"
+    }
+    set total 0.0
+    foreach field [list $user $system] {
+        if {![regexp {^([0-9]+)m([0-9]+(?:\.[0-9]*)?)s$} $field -> minutes seconds]} {
+            error "cpu time not understood: $field"
+        }
+        set total [expr {$total + 60 * $minutes + $seconds}]
+    }
+    return $total
 }
 
 proc sim::run {deck} {

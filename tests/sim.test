@@ -104,4 +104,29 @@ test log-reversal-other {a tolerated line leaves other errors failing, in either
         [catch {sim::check_log deck log "Error: no such vector v(x)\n$reversal\n" [list $reversal_pattern]}]
 } -result {1 1}
 
+test cpu-known {the child line gives the CPU, user and system added} -body {
+    sim::cpu_seconds "x\ncpu times:\n0m0.010000s 0m0.020000s\n1m2.500000s 0m0.500000s\n"
+} -result 63.0
+
+test cpu-run {a run that burns a second of CPU reads at least that} -body {
+    set dir [makeDirectory simrun5]
+    set channel [open [file join $dir burn.py] w]
+    puts $channel "import time\nstart = time.process_time()\nwhile time.process_time() - start < 1.0:\n    pass"
+    close $channel
+    set deck [file join $dir burn.sp]
+    set channel [open $deck w]
+    puts $channel "burn\nv1 a 0 1\nr1 a 0 1k\n.control\nshell python3 burn.py\nop\n.endc\n.end"
+    close $channel
+    set seconds [sim::cpu_seconds [sim::run $deck]]
+    expr {$seconds >= 1.0 && $seconds < 3.0}
+} -result 1
+
+test cpu-missing {a log with no cpu times fails} -body {
+    sim::cpu_seconds "Total analysis time (seconds) = 12.5\n"
+} -returnCodes error -result {no cpu times in the ngspice log}
+
+test cpu-garbled {a cpu time in another form fails} -body {
+    sim::cpu_seconds "cpu times:\n0m0.01s 0m0.02s\n1h2s 0m0.5s\n"
+} -returnCodes error -result {cpu time not understood: 1h2s}
+
 cleanupTests
