@@ -225,10 +225,12 @@ if {$vestimate < $vlow || $vestimate > $vhigh} {
     error "no band reaches [expr {$target / 1e6}] MHz inside $vlow to $vhigh V (best $vestimate V in band $band)"
 }
 
-# Nodes that a start voltage moves: the filter nets and the inner nodes of
-# the MIM capacitors on them and on the vco's control port. They move by one
-# step from the snapshot, which keeps their settled differences, since
-# leakage through R1 and R2 leaves VF and VCTRL a few mV off the plate.
+# Nodes that a start voltage sets: the filter nets and the inner nodes of
+# the MIM capacitors on them and on the vco's control port. They all take the
+# start level. At the end of the settle run VCTRL is still a few mV off the
+# plate, charge that the tank's start pushed into the filter and that R1
+# returns to C1 over about 0.5 us, which a shift of the snapshot would carry
+# into the loop run as a drift. Leakage drops across R1 and R2 are microvolts.
 set netlist [sim::slurp $env(SIGNOFF_NETLIST)]
 set filter_nodes {xtop.vf xtop.vctrl xtop.xlf.plate}
 foreach node [snapshot::cap_nodes $netlist loop_filter {VF PLATE VCTRL}] {
@@ -238,8 +240,8 @@ foreach node [snapshot::cap_nodes $netlist vco {VCTRL}] {
     lappend filter_nodes xtop.xvco.$node
 }
 # The varactor channels sit at VCTRL through 2 kOhm and settle about 11 ns
-# after a move, which read 355 MHz/V for a local Kvco of about 570.
-lappend filter_nodes xtop.xvco.chp xtop.xvco.chn
+# after a move, so they move with VCTRL and keep their offset from it.
+set channel_nodes {xtop.xvco.chp xtop.xvco.chn}
 
 # settle run of the whole macro; its last nanosecond holds every node
 set dir [file join $work settle]
@@ -262,9 +264,10 @@ set state [snapshot::state [snapshot::read_raw [file join $dir snap.raw]] lp xta
 
 # the settled state with the filter moved so that its plate sits at a level
 proc start_lines {level} {
-    global state filter_nodes
-    set step [expr {$level - [dict get $state xtop.xlf.plate]}]
-    snapshot::ic_lines [snapshot::shift $state $filter_nodes $step]
+    global state filter_nodes channel_nodes
+    set step [expr {$level - [dict get $state xtop.vctrl]}]
+    set moved [snapshot::shift $state $channel_nodes $step]
+    snapshot::ic_lines [snapshot::level $moved $filter_nodes $level]
 }
 
 # trim runs from the snapshot, the filter at vctrl

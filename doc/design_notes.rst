@@ -83,6 +83,36 @@ widths, longer cascodes and more drain voltage for the down source removed
 it. Source lengths of 1 and 2 um gave a random mismatch of about 1.1% sigma,
 so both were doubled, for about 0.25% sigma (cp_match with 30 samples).
 
+Pump mismatch at the hot corners
+--------------------------------
+
+On the schematic the worst of 30 mismatch samples was 2.62% at fast_hot and
+2.15% at slow_hot, with a systematic 1.77% at fast_hot. At 125 C the sources
+had only 0.13 to 0.20 V across them, and the up source moved its current
+by 3 to 3.8% a volt of drain voltage, the down source by about 1%, so the few
+millivolts that the cascodes let through over the output range moved the
+currents by 0.7 to 1.2%. The down cascode had 0.092 V at slow_hot with OUT
+at 0.40 V and a gain of 1.9. The down reference cascode at fast_hot has the
+reference gate, about 0.34 V, at its drain, and left saturation, so the down
+current ran 0.8% high. The fast-settle boost devices leaked 30 nA into the
+10 uA down reference node at 125 C. The resistor trim that centred up and
+down acts as gm times R, 1.4% at slow_cold and 0.6% at fast_hot, so it
+widened the spread over temperature, and the single 8u/4u down reference
+device set most of the random part.
+
+The down source is now twice as wide and the down cascode four times wider,
+with VCN lowered (Rcn 103 um against 185 um), which gives the cascode
+0.122 V at slow_hot with OUT at 0.40 V (3.6 kT/q) and a gain of 9.6. The
+down reference runs at 40 uA from four-unit devices and 8 um wide resistors,
+and a 2.5% narrower Mp2 replaces the resistor trim. Shrinking the
+fast-settle switches to cut their leakage left the gate lines unsettled at
+the end of FS (9.1 us to 5% at slow_cold), so they were kept, and their
+leakage still costs about 0.4% at the hot corners. The wider down cascode
+moves more charge into OUT at each switching event at the low end of the
+range, about 146 fC lost per event at 0.40 V in a transient at typ against
+58 fC before. The charge per event is to get a row of its own with the
+drawn pump.
+
 Leakage in the bias and pump in power-down
 ------------------------------------------
 
@@ -321,11 +351,35 @@ The first cut biased the varactor gates from a divider of VDDB plus a diode
 with 0.6 pF, so the supply and the noise of the divider and of both 2 kOhm
 gate resistors tuned the tank. The varactors were turned round, with their
 channels coupled to the tank and fed from VCTRL through 2 kOhm, and their
-gates at a quiet bias VG behind 12 kOhm and 38 pF (0.46 us). The diode that
+gates at a quiet bias VG behind 12 kOhm and 38 pF (0.46 us), since cut for
+its settling (Varactor bias settling). The diode that
 sets VG was first fed through a resistor, and VG rose 0.12 V from slow_cold
 to fast_cold, which shifted the bands. Its current now comes from a mirror of
 the tail gate line, so VG tracks the threshold. The tail gate has its own
 filter of 50 kOhm and 3 pF (150 ns).
+
+Varactor bias settling
+----------------------
+
+pull_fractional was 0.77 at fast_cold and 0.86 at fast_hot. The loop swung
+from 2 MHz above its target to about 2.2 MHz below and came back slowly,
+while VCTRL returned close to its start. A 2 us run of the loop bench's
+settle deck at fast_cold, with the pump held off, showed the tank falling
+from 2453.7 to 2449.0 MHz and still falling at the end, as VG rose 5.7 mV
+and the diode node behind it 2.2 mV. VG, which the start of the tank had
+moved, settles through 12 kOhm and 38 pF behind a diode of 10 uA and the
+3.9 kOhm VM divider, a time constant of over a microsecond, so the 200 ns
+settle run left VG a few millivolts off and the loop run carried its
+drift. At typ the same run showed VG still within
+0.1 mV.
+
+The VG filter is now 1 kOhm and 9.6 pF, the diode runs at 40 uA from a
+mirror four times wider, and the VM divider is a quarter of its resistance,
+about 1 kOhm at VM, which costs about 0.35 mW. In the same 1.2 us run at
+fast_cold VG settled within 0.1 mV by 0.2 us. VG and VM moved up 5 to 10
+mV, which lowers the bands by 3 to 6 MHz. The filter corner of VG moved
+from about 0.1 MHz to 2 MHz, and vco_pn adds the noise of the diode and of
+the divider through it.
 
 Buffer supply ripple
 --------------------

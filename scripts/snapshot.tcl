@@ -131,6 +131,21 @@ proc snapshot::shift {state nodes step} {
     return $state
 }
 
+# the same state with the given nodes set to one level, which drops the
+# charge still moving between them when the snapshot was taken
+proc snapshot::level {state nodes level} {
+    if {![string is double -strict $level]} {
+        error "level '$level' is not a number"
+    }
+    foreach node $nodes {
+        if {![dict exists $state $node]} {
+            error "no node $node in the snapshot to set to $level"
+        }
+        dict set state $node $level
+    }
+    return $state
+}
+
 proc snapshot::ic_lines {state} {
     set lines {}
     dict for {node level} $state {

@@ -79,6 +79,22 @@ test shift-garbled {a step that is no number fails} -body {
     snapshot::shift [snapshot::state $raw lp xt.mid] {a} up
 } -returnCodes error -match glob -result {*is not a number}
 
+test level-known {a level sets the named nodes and no other} -body {
+    set raw [snapshot::read_raw [file join $cases raw_good.txt]]
+    set state [snapshot::level [snapshot::state $raw lp xt.mid] {a} 0.7]
+    list [near [dict get $state a] 0.7 1e-12] [near [dict get $state lp] 0.6 1e-12]
+} -result {1 1}
+
+test level-unknown {a level for a node the snapshot lacks fails} -body {
+    set raw [snapshot::read_raw [file join $cases raw_good.txt]]
+    snapshot::level [snapshot::state $raw lp xt.mid] {vctrl} 0.7
+} -returnCodes error -match glob -result {no node vctrl*}
+
+test level-garbled {a level that is no number fails} -body {
+    set raw [snapshot::read_raw [file join $cases raw_good.txt]]
+    snapshot::level [snapshot::state $raw lp xt.mid] {a} high
+} -returnCodes error -match glob -result {*is not a number}
+
 test ic-known {.ic lines carry the state} -body {
     snapshot::ic_lines {lp 0.6 a 1.5}
 } -result {{.ic v(lp)=0.6} {.ic v(a)=1.5}}

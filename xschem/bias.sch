@@ -242,11 +242,11 @@ C {lab_pin.sym} 1040 700 0 1 {name=l41 lab=VSS}
 C {sg13g2_pr/rppd.sym} 1020 780 0 0 {name=Rhcp w=20e-6 l=42e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1090 0 0 {name=Mhf l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1090 0 0 {name=l42 lab=pdb}
-T {n reference: one unit of the down source} -200 1200 0 0 0.3 0.3 {}
-T {n reference fed by a cascoded p copy} -200 1240 0 0 0.2 0.2 {}
-T {Rp2 1.2% longer: down current 0.5% lower, centres up and down at 125 C} -215 1436 0 0 0.2 0.2 {}
+T {n reference: one fifth of the down source at 40 uA, against its mismatch} -200 1200 0 0 0.3 0.3 {}
+T {n reference fed by four cascoded p units, 40 uA} -200 1240 0 0 0.2 0.2 {}
+T {Mp2 2.5% narrower than four units: down current about 1% lower, centres the mismatch over temperature} -215 1436 0 0 0.2 0.2 {}
 T {fast settle, n side: 20 units on vbnr, fed from vbpr} 200 1200 0 0 0.3 0.3 {}
-T {VCN: 0.24 V across Rcn at typ, the down source keeps that less its degeneration} 580 1200 0 0 0.3 0.3 {}
+T {VCN: 0.13 V across Rcn at typ, plus the Vgs step to the 4x wider down cascode} 580 1200 0 0 0.3 0.3 {}
 T {pfh: VCN and VBT feeds off in power-down} 730 1350 0 0 0.2 0.2 {}
 T {VBT: 100 uA into a 1.6u/0.13u diode, 1/25 of the 40u/0.13u vco tail (2.5 mA)} 580 1240 0 0 0.2 0.2 {}
 T {VMID: switched rppd divider, about 130 Ohm for the pump output while PRE is high} 1060 1205 0 0 0.3 0.3 {}
@@ -343,16 +343,16 @@ N 1100 1730 1100 1810 {lab=PRE}
 N 1060 1770 1100 1770 {lab=PRE}
 C {lab_pin.sym} -40 1300 0 0 {name=l50 lab=VDD}
 C {lab_pin.sym} -40 2100 0 0 {name=l51 lab=VSS}
-C {sg13g2_pr/rppd.sym} 20 1440 0 0 {name=Rp2 w=2e-6 l=42.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 1520 0 1 {name=Mp2 l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 20 1440 0 0 {name=Rp2 w=8e-6 l=42e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 1520 0 1 {name=Mp2 l=2u w=62.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 0 1520 0 0 {name=l52 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 1600 0 1 {name=Mpc2 l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 1600 0 1 {name=Mpc2 l=1u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 0 1600 0 0 {name=l53 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 1700 0 1 {name=Mnc0 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 1700 0 1 {name=Mnc0 l=2u w=256u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 0 1700 0 0 {name=l54 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 1780 0 1 {name=Mn0 l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 1780 0 1 {name=Mn0 l=4u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 0 1780 0 0 {name=l55 lab=VSS}
-C {sg13g2_pr/rppd.sym} 20 1860 0 0 {name=Rn0 w=2e-6 l=42e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 20 1860 0 0 {name=Rn0 w=8e-6 l=42e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 140 1520 0 0 {name=l56 lab=vbpr}
 C {lab_pin.sym} 140 1600 0 0 {name=l57 lab=vcpr}
 C {lab_pin.sym} 140 1700 0 0 {name=l58 lab=vcnr}
@@ -365,9 +365,9 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 240 1520 0 0 {name=Mpbn l=2u w=320u ng=40 m=1 mod
 C {lab_pin.sym} 280 1520 0 1 {name=l62 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 1600 0 0 {name=Mpcbn l=1u w=320u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 1600 0 1 {name=l63 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 1700 0 0 {name=Mncb l=2u w=320u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 1700 0 0 {name=Mncb l=2u w=1280u ng=160 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 1700 0 1 {name=l64 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 1780 0 0 {name=Mnb l=4u w=160u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 1780 0 0 {name=Mnb l=4u w=320u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 1780 0 1 {name=l65 lab=VSS}
 C {sg13g2_pr/rppd.sym} 260 1860 0 0 {name=Rnb w=40e-6 l=39.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 1940 0 0 {name=Mnbs l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -387,7 +387,7 @@ C {lab_pin.sym} 680 1560 0 1 {name=l73 lab=VDD}
 C {lab_pin.sym} 720 1620 0 1 {name=l74 lab=vcnr}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 1700 0 0 {name=Mcn l=2u w=160u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 1700 0 1 {name=l75 lab=VSS}
-C {sg13g2_pr/rppd.sym} 660 1800 0 0 {name=Rcn w=20e-6 l=185e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 660 1800 0 0 {name=Rcn w=20e-6 l=103e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 900 1480 0 0 {name=Rpvt w=20e-6 l=42e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 1560 0 0 {name=Mpvt l=2u w=160u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 1560 0 0 {name=l76 lab=vbpr}

@@ -96,17 +96,17 @@ C {sg13g2_pr/cap_cmim.sym} 1800 1240 0 0 {name=CVC model=cap_cmim w=36e-6 l=36e-
 C {lab_pin.sym} 1800 1210 0 0 {name=l49 lab=VCTRL}
 C {lab_pin.sym} 1800 1270 0 0 {name=l50 lab=VSS}
 T {varactor gate bias} -40 1620 0 0 0.2 0.2 {}
-T {VG = VM + Vgs at 10 uA, so the C-V step tracks Vth with body effect near VDD/2} -40 1650 0 0 0.2 0.2 {}
+T {VG = VM + Vgs at 40 uA, so the C-V step tracks Vth with body effect near VDD/2} -40 1650 0 0 0.2 0.2 {}
 T {diode current fixed from the tail line: fed through a resistor, VG rose 0.12 V from slow_cold to fast_cold} -40 1680 0 0 0.2 0.2 {}
-T {filter 12 kOhm and 38 pF, 0.46 us: VG tunes the tank as VCTRL does} -40 1710 0 0 0.2 0.2 {}
-T {divider taps: VM for the varactor bias and the off band switches, VLO for the on ones} -40 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1860 0 0 {name=RD1 w=1e-6 l=30e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {filter 1 kOhm and 9.6 pF behind the diode: VG tunes the tank as VCTRL does, and the tank's start moves it, so it must settle in about 70 ns} -40 1710 0 0 0.2 0.2 {}
+T {divider taps: VM for the varactor bias and the off band switches, VLO for the on ones, 1 kOhm at VM} -40 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1860 0 0 {name=RD1 w=1e-6 l=7.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1830 0 0 {name=l51 lab=VDDB}
 C {lab_pin.sym} 0 1890 0 0 {name=l52 lab=VM}
-C {sg13g2_pr/rppd.sym} 300 1860 0 0 {name=RD2 w=1e-6 l=24e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 1860 0 0 {name=RD2 w=1e-6 l=6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 1830 0 0 {name=l53 lab=VM}
 C {lab_pin.sym} 300 1890 0 0 {name=l54 lab=VLO}
-C {sg13g2_pr/rppd.sym} 600 1860 0 0 {name=RD3 w=1e-6 l=6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 1860 0 0 {name=RD3 w=1e-6 l=1.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 1830 0 0 {name=l55 lab=VLO}
 C {lab_pin.sym} 600 1890 0 0 {name=l56 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 900 1860 0 0 {name=CVLO model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
@@ -122,20 +122,20 @@ C {lab_pin.sym} 1520 1830 0 1 {name=l63 lab=VDDB}
 C {lab_pin.sym} 1480 1860 0 0 {name=l64 lab=NG}
 C {lab_pin.sym} 1520 1890 0 1 {name=l65 lab=NG}
 C {lab_pin.sym} 1520 1860 0 1 {name=l66 lab=VDDB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1860 0 0 {name=MGQ l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1860 0 0 {name=MGQ l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 1830 0 1 {name=l67 lab=VDDB}
 C {lab_pin.sym} 1780 1860 0 0 {name=l68 lab=NG}
 C {lab_pin.sym} 1820 1890 0 1 {name=l69 lab=VG0}
 C {lab_pin.sym} 1820 1860 0 1 {name=l70 lab=VDDB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1860 0 0 {name=MVB l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1860 0 0 {name=MVB l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 1830 0 1 {name=l71 lab=VG0}
 C {lab_pin.sym} 2080 1860 0 0 {name=l72 lab=VG0}
 C {lab_pin.sym} 2120 1890 0 1 {name=l73 lab=VM}
 C {lab_pin.sym} 2120 1860 0 1 {name=l74 lab=VSS}
-C {sg13g2_pr/rppd.sym} 2400 1860 0 0 {name=RVF w=1e-6 l=46e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2400 1860 0 0 {name=RVF w=1e-6 l=4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 1830 0 0 {name=l75 lab=VG0}
 C {lab_pin.sym} 2400 1890 0 0 {name=l76 lab=VG}
-C {sg13g2_pr/cap_cmim.sym} 2700 1860 0 0 {name=CVF model=cap_cmim w=160e-6 l=160e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2700 1860 0 0 {name=CVF model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2700 1830 0 0 {name=l77 lab=VG}
 C {lab_pin.sym} 2700 1890 0 0 {name=l78 lab=VSS}
 T {fixed tank trim} -40 2240 0 0 0.2 0.2 {}
