@@ -7,18 +7,48 @@ div_ratio: divider counts with P stepping at the ends of its arrival window
 vdd VDD 0 pwl(0 0 1n {vdd})
 vhalf half 0 {vdd/2}
 
-* vco clock: sine through a source resistance and kit inverters
-vsine sine 0 sin({vdd/2} {vdd/2} {fck})
-rsine sine sinr 50
-xck1 ckn sinr VDD 0 sg13g2_inv_2
-xck2 ck ckn VDD 0 sg13g2_inv_4
+* reference current from a bench pmos mirror, static controls through kit buffers
+iref_src irefm 0 10u
+xirefd irefm irefm VDD VDD sg13_lv_pmos w=4u l=2u ng=1 m=1
+xirefo iref irefm VDD VDD sg13_lv_pmos w=4u l=2u ng=1 m=1
+vpds pds 0 0
+xbpd pd pds VDD 0 sg13g2_buf_1
+vfss fss 0 0
+xbfs fs fss VDD 0 sg13g2_buf_1
+vpres pres 0 0
+xbpre pre pres VDD 0 sg13g2_buf_1
 
-* supply ramped from zero, no operating point: reset held while it settles
-* reset released at 4 ns through a kit buffer
-vrst rsti 0 pwl(0 {vdd} 4n {vdd} 4.08n 0)
+* bias block and its headers as in the analog top, with the vco's own
+* decoupling on VDDB
+xbias iref pd fs pre vbp vcp vbn vcn vbt vmid vddd vddb VDD 0 bias
+xcdb vddb 0 cap_cmim w=50e-6 l=50e-6 m=1
+
+* tank at 2.7 GHz: common mode and single-ended amplitude of LP and LN from
+* settled runs of bias, vco and tank at VCTRL = VDD/2 on band code 2,
+* chosen by supply and temperature, which tell the five corners apart
+.param tcm_slow_hot=0.583 tamp_slow_hot=0.276
+.param tcm_slow_cold=0.558 tamp_slow_cold=0.297
+.param tcm_typ=0.698 tamp_typ=0.348
+.param tcm_fast_hot=0.842 tamp_fast_hot=0.361
+.param tcm_fast_cold=0.824 tamp_fast_cold=0.386
+blp lp 0 v = ({vdd} < 1.14 ? (temper > 50 ? tcm_slow_hot + tamp_slow_hot*sin(2*pi*fck*time) : tcm_slow_cold + tamp_slow_cold*sin(2*pi*fck*time))
++ : ({vdd} < 1.26 ? tcm_typ + tamp_typ*sin(2*pi*fck*time)
++ : (temper > 50 ? tcm_fast_hot + tamp_fast_hot*sin(2*pi*fck*time) : tcm_fast_cold + tamp_fast_cold*sin(2*pi*fck*time))))
+bln ln 0 v = ({vdd} < 1.14 ? (temper > 50 ? tcm_slow_hot - tamp_slow_hot*sin(2*pi*fck*time) : tcm_slow_cold - tamp_slow_cold*sin(2*pi*fck*time))
++ : ({vdd} < 1.26 ? tcm_typ - tamp_typ*sin(2*pi*fck*time)
++ : (temper > 50 ? tcm_fast_hot - tamp_fast_hot*sin(2*pi*fck*time) : tcm_fast_cold - tamp_fast_cold*sin(2*pi*fck*time))))
+
+* the vco's divider clock buffer on VDDB, with the clock wire of the top
+xckbuf lp ln ck vddb 0 ckbuf
+xwck ck 0 cparasitic C=6f
+
+* supply ramped from zero, no operating point: reset held while the
+* headers and the buffer's coupling capacitors settle, then released at
+* 20 ns through a kit buffer
+vrst rsti 0 pwl(0 {vdd} 20n {vdd} 20.08n 0)
 xbrst rst rsti VDD 0 sg13g2_buf_2
 
-xdut ck p0 p1 p2 p3 p4 p5 rst div VDD 0 divider
+xdut ck p0 p1 p2 p3 p4 p5 rst div vddd 0 divider
 
 * div load: pfd input, pin and modulator clock
 xldiv divn div VDD 0 sg13g2_inv_1
@@ -80,7 +110,9 @@ set num_threads=1
 * keep the default trtol, which the XSPICE devices would lower to 1
 set xtrtol=7
 save v(div) v(p5) v(rst) v(half)
-tran 20p 260n uic
+* 5 ps steps: at 20 ps Gear damped the clock receiver at slow_cold, which
+* then ran at its own relaxation rate of about 450 MHz and missed every count
+tran 20p 276n 0 5p uic
 
 * div rising edges, one per count: d1 ends the first count after release
 meas tran trst when v(rst)=v(half) fall=1

@@ -162,9 +162,9 @@ proc band_deck {name band vctrl} {
         "xvco vctrl band0 band1 pd vbt outp outn ck lp ln vdd vddb 0 vco" \
         "xtank lp ln tank_inductor" \
         "coutp outp 0 50f" "coutn outn 0 50f" \
-        "" "* first divider cell as the clock load, held in reset" \
+        "" "* clock receiver and first divider cell as the clock load, held in reset" \
         "rrst rst vddd 1k" "rp0 p0 0 1k" "rmod1 mod1 vddd 1k" \
-        "xcell1 ck mod1 p0 ck1 mod0 rst vddd 0 div23" \
+        "xrx ck ckr vddd 0 ckrx" "xcell1 ckr mod1 p0 ck1 mod0 rst vddd 0 div23" \
         "cck1 ck1 0 10f" "cmod0 mod0 0 2f" \
         "ikick lp ln pulse(0 2m 0 20p 20p 60p 1)" \
         ".option reltol=2e-3 method=trap" \

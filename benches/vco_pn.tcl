@@ -115,9 +115,9 @@ proc circuit {sources injections} {
         "xvco vctrl band0 band1 pd vbt outp outn ck lp ln vdd vddb 0 vco" \
         "xtank lp ln tank_inductor" \
         "coutp outp 0 50f" "coutn outn 0 50f" \
-        "" "* first divider cell held in reset as the clock load" \
+        "" "* clock receiver and first divider cell held in reset as the clock load" \
         "rrst rst vddd 1k" "rp0 p0 0 1k" \
-        "xcell1 ck mod1 p0 ck1 mod0 rst vddd 0 div23" \
+        "xrx ck ckr vddd 0 ckrx" "xcell1 ckr mod1 p0 ck1 mod0 rst vddd 0 div23" \
         "rmod1 mod1 vddd 1k" "cck1 ck1 0 10f" "cmod0 mod0 0 2f"
     set index 0
     dict for {node current} $injections {

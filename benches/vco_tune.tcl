@@ -97,11 +97,12 @@ proc deck {path code control kind} {
         "xind lp ln tank_inductor" \
         "vctl vcs 0 $control" \
         "rctl vcs vctrl 1.36k" \
-        "" "* output pins, clock wire and the first divider cell on VDDD" \
+        "" "* output pins, clock wire, the clock receiver and the first divider cell on VDDD" \
         "xloadp outp 0 cparasitic C=50f" \
         "xloadn outn 0 cparasitic C=50f" \
         "xwck cko 0 cparasitic C=6f" \
-        "x1 cko mod1 p0 ck1 mod0 rst vddd 0 div23" \
+        "xrx cko ckr vddd 0 ckrx" \
+        "x1 ckr mod1 p0 ck1 mod0 rst vddd 0 div23" \
         "rmod1 mod1 vddd 1k" \
         "rp0 p0 vddd 1k" \
         "xwck1 ck1 0 cparasitic C=15f" \

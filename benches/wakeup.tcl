@@ -124,7 +124,8 @@ set pump [deck pump 1 [list {*}$pump_load \
     "rusage time" \
     ".endc"]]
 
-# vco: band code 2, the first divider cell held in reset as the clock load
+# vco: band code 2, the clock receiver and the first divider cell held in
+# reset as the clock load
 proc vco_load {} {
     global root
     return [list \
@@ -135,7 +136,7 @@ proc vco_load {} {
         "xtank $::tank_plus $::tank_minus tank_inductor" \
         "coutp outp 0 50f" "coutn outn 0 50f" \
         "rrst rst vddd 1k" "rp0 p0 0 1k" \
-        "xcell1 $::clock mod1 p0 ck1 mod0 rst vddd 0 div23" \
+        "xrx $::clock ckr vddd 0 ckrx" "xcell1 ckr mod1 p0 ck1 mod0 rst vddd 0 div23" \
         "rmod1 mod1 vddd 1k" "cck1 ck1 0 10f" "cmod0 mod0 0 2f" \
         ".option reltol=1e-3 method=trap"]
 }

@@ -1,36 +1,90 @@
 namespace eval oxide {}
 
-# MOS devices of one subcircuit of a SPICE netlist, each as
-# {name drain gate source bulk}, with node names in lower case
+# MOS devices of one subcircuit of a SPICE netlist and of the subcircuits
+# that it instantiates, each as {name drain gate source bulk}, with node
+# names in lower case; a device or node below an instance takes the
+# instance path, as in xckbuf.xm1cp and xckbuf.net2
 proc oxide::devices {text subckt} {
     set lines [oxide::joined $text]
-    set inside 0
-    set found 0
-    set devices {}
+    set bodies [dict create]
+    set name ""
     foreach line $lines {
         set words [regexp -all -inline {\S+} [string tolower $line]]
         if {[llength $words] == 0} continue
         set first [lindex $words 0]
         if {$first eq ".subckt"} {
-            set inside [expr {[lindex $words 1] eq [string tolower $subckt]}]
-            incr found $inside
+            set name [lindex $words 1]
+            dict set bodies $name [list [lrange $words 2 end] {}]
             continue
         }
         if {$first eq ".ends"} {
-            set inside 0
+            set name ""
             continue
         }
-        if {!$inside || ![string match x* $first]} continue
-        set model [lindex $words 5]
-        if {[regexp {^sg13_(lv|hv)_(n|p)mos$} $model]} {
-            lappend devices [lrange $words 0 4]
+        if {$name ne "" && [string match x* $first]} {
+            set body [dict get $bodies $name]
+            lset body 1 end+1 $words
+            dict set bodies $name $body
         }
     }
-    if {$found == 0} {
+    set subckt [string tolower $subckt]
+    if {![dict exists $bodies $subckt]} {
         error "no subcircuit $subckt in the netlist"
     }
+    set devices [oxide::flatten $bodies $subckt {} "" 0]
     if {[llength $devices] == 0} {
         error "subcircuit $subckt holds no MOS device"
+    }
+    return $devices
+}
+
+# kit devices that are leaves; any other instance must be defined
+set oxide::leaves {cap_cmim cap_rfcmim cparasitic rppd rsil rhigh}
+
+proc oxide::flatten {bodies subckt map prefix depth} {
+    if {$depth > 20} {
+        error "subcircuit $subckt nests too deep"
+    }
+    lassign [dict get $bodies $subckt] ports instances
+    set devices {}
+    foreach words $instances {
+        set model ""
+        for {set i [expr {[llength $words] - 1}]} {$i > 0} {incr i -1} {
+            if {[string first = [lindex $words $i]] < 0} {
+                set model [lindex $words $i]
+                break
+            }
+        }
+        set nodes [lrange $words 1 [expr {$i - 1}]]
+        set outer {}
+        foreach node $nodes {
+            if {[dict exists $map $node]} {
+                lappend outer [dict get $map $node]
+            } else {
+                lappend outer $prefix$node
+            }
+        }
+        set name $prefix[lindex $words 0]
+        if {[regexp {^sg13_(lv|hv)_(n|p)mos$} $model]} {
+            if {[llength $outer] != 4} {
+                error "MOS device $name has [llength $outer] nodes"
+            }
+            lappend devices [list $name {*}$outer]
+        } elseif {[dict exists $bodies $model]} {
+            set inner [lindex [dict get $bodies $model] 0]
+            if {[llength $inner] != [llength $outer]} {
+                error "instance $name has [llength $outer] nodes for [llength $inner] ports of $model"
+            }
+            set child [dict create]
+            foreach port $inner node $outer {
+                dict set child $port $node
+            }
+            lappend devices {*}[oxide::flatten $bodies $model $child $name. [expr {$depth + 1}]]
+        } elseif {[string match sg13_* $model] || $model in $::oxide::leaves} {
+            continue
+        } else {
+            error "no subcircuit $model in the netlist for instance $name"
+        }
     }
     return $devices
 }

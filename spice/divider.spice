@@ -24,8 +24,11 @@
 
 xrstb rstb RST VDD VSS sg13g2_inv_1
 
+* the vco clock rebuilt at full swing on this supply
+xrx CK ckr VDD VSS ckrx
+
 * modulus chain, cell 1 nearest the clock, cells 3 to 6 reset high
-x1 CK mod1 P0 ck1 mod0 RST VDD VSS div23
+x1 ckr mod1 P0 ck1 mod0 RST VDD VSS div23
 x2 ck1 mod2 P1 ck2 mod1 RST VDD VSS div23
 x3 ck2 mod3 P2 ck3 mod2 RST rstb VDD VSS div23s
 x4 ck3 mod4 P3 ck4 mod3 RST rstb VDD VSS div23s

@@ -43,6 +43,25 @@ test probes-miscounted {an instance with a missing node fails} -body {
     oxide::probes {in out vdd vss} {a y vdd} xc [oxide::devices $cell cell]
 } -returnCodes error -match glob -result {3 instance nodes for 4 ports}
 
+set hier [slurp [file join $cases oxide_hier.spice]]
+
+test devices-hierarchy {devices below an instance take its path and its nodes} -body {
+    oxide::devices $hier top
+} -result {{xmp mid in vdd vdd} {xmn mid in vss vss} {xb.xm1 xb.n1 mid vdd vdd} {xb.xm2 out xb.n1 vss vss}}
+
+test probes-hierarchy {an inner node below an instance takes both prefixes} -body {
+    set probes [oxide::probes {in out vdd vss} {a y vdd 0} xt [oxide::devices $hier top]]
+    list [dict get $probes xb.n1] [dict get $probes mid] [dict get $probes out]
+} -result {v(xt.xb.n1) v(xt.mid) v(y)}
+
+test devices-child-missing {an instance of a subcircuit that is not there fails} -body {
+    oxide::devices [slurp [file join $cases oxide_nochild.spice]] top
+} -returnCodes error -match glob -result {no subcircuit buf in the netlist*}
+
+test devices-child-miscounted {an instance with a missing node fails} -body {
+    oxide::devices [string map {{xb MID OUT VDD VSS buf} {xb MID OUT VDD buf}} $hier] top
+} -returnCodes error -match glob -result {instance xb has 3 nodes for 4 ports*}
+
 set devices [oxide::devices $cell cell]
 set probes [oxide::probes {in out vdd vss} {a y vdd 0} xc $devices]
 

@@ -273,75 +273,12 @@ C {sg13g2_pr/rppd.sym} 1500 3980 0 0 {name=RB1 w=0.5e-6 l=20e-6 model=rppd body=
 C {lab_pin.sym} 1500 3950 0 0 {name=l171 lab=B1}
 C {lab_pin.sym} 1500 4010 0 0 {name=l172 lab=BB1}
 T {divider clock buffer} -40 4360 0 0 0.2 0.2 {}
-T {first stages AC-coupled and held at their own threshold by RX, since the tank common mode sits above it} -40 4390 0 0 0.2 0.2 {}
-T {4u/2u first stages: 2u/1u could not drive the second at slow_cold} -40 4420 0 0 0.2 0.2 {}
-T {second stage NMOS 4.25u centres the duty at the slow corners, where 0.5u moves it by 7%} -40 4450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 4570 0 0 {name=CXC model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 4540 0 0 {name=l173 lab=LN}
-C {lab_pin.sym} 0 4600 0 0 {name=l174 lab=XC}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 4570 0 0 {name=M1CP l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 4540 0 1 {name=l175 lab=VDDB}
-C {lab_pin.sym} 280 4570 0 0 {name=l176 lab=XC}
-C {lab_pin.sym} 320 4600 0 1 {name=l177 lab=YC}
-C {lab_pin.sym} 320 4570 0 1 {name=l178 lab=VDDB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 4570 0 0 {name=M1CN l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 4540 0 1 {name=l179 lab=YC}
-C {lab_pin.sym} 580 4570 0 0 {name=l180 lab=XC}
-C {lab_pin.sym} 620 4600 0 1 {name=l181 lab=VSS}
-C {lab_pin.sym} 620 4570 0 1 {name=l182 lab=VSS}
-C {sg13g2_pr/rppd.sym} 900 4570 0 0 {name=RXC w=0.5e-6 l=38e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 4540 0 0 {name=l183 lab=YC}
-C {lab_pin.sym} 900 4600 0 0 {name=l184 lab=XC}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 4570 0 0 {name=M2CP l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 4540 0 1 {name=l185 lab=VDDB}
-C {lab_pin.sym} 1180 4570 0 0 {name=l186 lab=YC}
-C {lab_pin.sym} 1220 4600 0 1 {name=l187 lab=CKO}
-C {lab_pin.sym} 1220 4570 0 1 {name=l188 lab=VDDB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 4570 0 0 {name=M2CN l=0.13u w=4.25u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 4540 0 1 {name=l189 lab=CKO}
-C {lab_pin.sym} 1480 4570 0 0 {name=l190 lab=YC}
-C {lab_pin.sym} 1520 4600 0 1 {name=l191 lab=VSS}
-C {lab_pin.sym} 1520 4570 0 1 {name=l192 lab=VSS}
-T {its partner on LP, which also balances the load on the tank} -40 4950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 5070 0 0 {name=CXD model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 5040 0 0 {name=l193 lab=LP}
-C {lab_pin.sym} 0 5100 0 0 {name=l194 lab=XD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 5070 0 0 {name=M1DP l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 5040 0 1 {name=l195 lab=VDDB}
-C {lab_pin.sym} 280 5070 0 0 {name=l196 lab=XD}
-C {lab_pin.sym} 320 5100 0 1 {name=l197 lab=YD}
-C {lab_pin.sym} 320 5070 0 1 {name=l198 lab=VDDB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 5070 0 0 {name=M1DN l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 5040 0 1 {name=l199 lab=YD}
-C {lab_pin.sym} 580 5070 0 0 {name=l200 lab=XD}
-C {lab_pin.sym} 620 5100 0 1 {name=l201 lab=VSS}
-C {lab_pin.sym} 620 5070 0 1 {name=l202 lab=VSS}
-C {sg13g2_pr/rppd.sym} 900 5070 0 0 {name=RXD w=0.5e-6 l=38e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 5040 0 0 {name=l203 lab=YD}
-C {lab_pin.sym} 900 5100 0 0 {name=l204 lab=XD}
-T {clock latch} -40 5450 0 0 0.2 0.2 {}
-T {weak cross-coupled inverters switch YC and YD together at the differential crossing,} -40 5480 0 0 0.2 0.2 {}
-T {which the tank even harmonics do not move: 72% duty at slow_cold without them} -40 5510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 5630 0 0 {name=MLC1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 5600 0 1 {name=l205 lab=VDDB}
-C {lab_pin.sym} -20 5630 0 0 {name=l206 lab=YD}
-C {lab_pin.sym} 20 5660 0 1 {name=l207 lab=YC}
-C {lab_pin.sym} 20 5630 0 1 {name=l208 lab=VDDB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 5630 0 0 {name=MLC1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 5600 0 1 {name=l209 lab=YC}
-C {lab_pin.sym} 280 5630 0 0 {name=l210 lab=YD}
-C {lab_pin.sym} 320 5660 0 1 {name=l211 lab=VSS}
-C {lab_pin.sym} 320 5630 0 1 {name=l212 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 5630 0 0 {name=MLC2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 5600 0 1 {name=l213 lab=VDDB}
-C {lab_pin.sym} 580 5630 0 0 {name=l214 lab=YC}
-C {lab_pin.sym} 620 5660 0 1 {name=l215 lab=YD}
-C {lab_pin.sym} 620 5630 0 1 {name=l216 lab=VDDB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 5630 0 0 {name=MLC2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 5600 0 1 {name=l217 lab=YD}
-C {lab_pin.sym} 880 5630 0 0 {name=l218 lab=YC}
-C {lab_pin.sym} 920 5660 0 1 {name=l219 lab=VSS}
-C {lab_pin.sym} 920 5630 0 1 {name=l220 lab=VSS}
+C {ckbuf.sym} 200 4500 0 0 {name=xckbuf}
+C {lab_pin.sym} 120 4460 0 0 {name=l173 lab=LP}
+C {lab_pin.sym} 120 4480 0 0 {name=l174 lab=LN}
+C {lab_pin.sym} 280 4460 0 1 {name=l175 lab=CKO}
+C {lab_pin.sym} 120 4540 0 0 {name=l176 lab=VDDB}
+C {lab_pin.sym} 280 4540 0 1 {name=l178 lab=VSS}
 T {output buffers} -40 6010 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 6130 0 0 {name=CXP model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 6100 0 0 {name=l221 lab=LP}
@@ -447,12 +384,6 @@ C {lab_pin.sym} 1800 8190 0 0 {name=l292 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2100 8160 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 2100 8130 0 0 {name=l293 lab=VBTI}
 C {lab_pin.sym} 2100 8190 0 0 {name=l294 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2400 8160 0 0 {name=CW9 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2400 8130 0 0 {name=l295 lab=XC}
-C {lab_pin.sym} 2400 8190 0 0 {name=l296 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2700 8160 0 0 {name=CW10 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2700 8130 0 0 {name=l297 lab=YC}
-C {lab_pin.sym} 2700 8190 0 0 {name=l298 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 0 8410 0 0 {name=CW11 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 0 8380 0 0 {name=l299 lab=XP}
 C {lab_pin.sym} 0 8440 0 0 {name=l300 lab=VSS}
@@ -465,9 +396,3 @@ C {lab_pin.sym} 600 8440 0 0 {name=l304 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 900 8410 0 0 {name=CW14 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 900 8380 0 0 {name=l305 lab=YN}
 C {lab_pin.sym} 900 8440 0 0 {name=l306 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1200 8410 0 0 {name=CW15 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1200 8380 0 0 {name=l307 lab=XD}
-C {lab_pin.sym} 1200 8440 0 0 {name=l308 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1500 8410 0 0 {name=CW16 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1500 8380 0 0 {name=l309 lab=YD}
-C {lab_pin.sym} 1500 8440 0 0 {name=l310 lab=VSS}

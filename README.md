@@ -6,7 +6,7 @@ aster-lock is a 2.45 GHz delta-sigma fractional-N frequency synthesizer hard mac
  REF ──► pfd ──UP/DN──► cp ──OUT──► loop_filter ──VCTRL──► vco ──► OUTP/OUTN
           ▲  EN            ▲ PRE      ▲ PRE (C1 plate)     │ BAND[1:0]
           │ DIV            │                               ▼
-          └──── divider (2 x div23, 4 x div23s, RST) ◄── VCO clock (buffered)
+          └──── divider (ckrx, 2 x div23, 4 x div23s, RST) ◄── VCO clock (ckbuf)
                  ▲ P[5:0]                 │ DIV
    MASH (clock DIV) ◄── sequencer (clock REF) ◄── PD, NINT, FRAC, FRAC_EN
                             │ FS, PRE, RST, EN
@@ -65,11 +65,13 @@ Until the sequencer exists, the analog top aster_lock_analog also takes FS, PRE,
 | pfd | xschem/pfd.sch | two resettable TSPC flip-flops with an AND reset path, REF gated by PD on the always-on supply, complementary UP/UPB and DN/DNB drivers, enable |
 | cp | xschem/cp.sch | cascoded current-steering pump of 200 uA per branch, rppd-degenerated sources, dump paths to the rails, gate-line clamps, precharge switch |
 | loop_filter | xschem/loop_filter.sch | R1 C1 + C2, then R2 C3, rppd and cap_cmim, precharge switch at the C1 plate |
-| vco | xschem/vco.sch | NMOS and PMOS cross-coupled pairs, NMOS tail with a filtered gate, MOS varactors with their channels coupled to the tank and held at VCTRL and their gates at a filtered bias, an RF bypass on VCTRL, two band capacitors with switches biased at mid-rail, self-biased AC-coupled output and divider clock buffers |
+| vco | xschem/vco.sch | NMOS and PMOS cross-coupled pairs, NMOS tail with a filtered gate, MOS varactors with their channels coupled to the tank and held at VCTRL and their gates at a filtered bias, an RF bypass on VCTRL, two band capacitors with switches biased at mid-rail, self-biased AC-coupled output buffers, the divider clock buffer ckbuf |
+| ckbuf | xschem/ckbuf.sch | divider clock buffer inside the vco on VDDB, a self-biased AC-coupled stage and an inverter on LN, the same first stage on LP, and a weak cross latch between them |
+| ckrx | xschem/ckrx.sch | divider clock receiver on VDDD, a self-biased AC-coupled stage and three tapered inverters, which rebuild the vco clock at full swing with sharp edges for the first cell |
 | div23 | xschem/div23.sch | one 2/3 cell, a toggle flip-flop with two latches, held low in reset |
 | div23s | xschem/div23s.sch | div23 held high in reset, for cells 3 to 6 of the divider |
 | bias | xschem/bias.sch | IREF input switch, pump and VCO tail mirrors, filtered gate lines with fast-settle drive, cascode bias, VMID driver, stacked headers |
-| divider | spice/divider.spice | two div23 and four div23s, N = 64 + P, DIV from the last cell, held low until the first count ends |
+| divider | spice/divider.spice | the clock receiver, two div23 and four div23s, N = 64 + P, DIV from the last cell, held low until the first count ends |
 | tank_inductor | spice/tank_inductor.spice | 2 nH with Q = 10 at 2.45 GHz, outside the core |
 | aster_lock_analog | spice/aster_lock_analog.spice | the analog top with estimated wire loads between blocks |
 | aster_lock_mash | rtl/aster_lock_mash.sv | MASH 1-1-1, 10-bit accumulators, noise cancellation, P = NINT - 64 + y registered on the DIV rising edge |
