@@ -421,10 +421,20 @@ The first loop runs from a snapshot set every filter node to the start
 voltage. That erased the settled offsets between them, since VCTRL carries
 about 12 mV of ripple and VF sits 0.6 mV above the plate through the pump's
 leakage, and the trims came out about 1.8 MHz off. The filter nodes, the
-inner nodes of the MIM capacitors on them and the varactor channel nodes now
-move together by one step from the snapshot. Without the channel nodes,
+inner nodes of the MIM capacitors on them and the varactor channel nodes then
+moved together by one step from the snapshot. Without the channel nodes,
 which follow VCTRL through 2 kOhm in about 11 ns, the trim read a local
 Kvco of 355 MHz/V against 576 MHz/V with them (loop_int at typ).
+
+The step kept more than the settled offsets. The start of the tank in the
+settle run pushes charge into the filter, and at the end of the 200 ns run
+VCTRL still sat about 3 mV above the plate at fast_cold, charge that R1
+returns to C1 over about 0.5 us. The loop runs carried it as a fall of
+VCTRL and of the tank in their first half microsecond. The ripple on VCTRL
+is now 0.3 mV behind the VCO's RF bypass, and the leakage drops across R1
+and R2 are microvolts, so the filter nodes and the inner nodes of their MIM
+capacitors now all take the start level, and only the varactor channels
+move with VCTRL by one step.
 
 Phase noise of the tail gate line
 ---------------------------------
@@ -495,11 +505,33 @@ wrong, while the chain counts right there in div_ratio. The VCO's clock
 buffer runs from VDDB, and at slow_cold CKO swings only 0.05 to 0.94 V at
 about 50% duty. In a 45 ns rerun of the loop deck from its own start, the
 first cell's output toggled about every four CK cycles instead of every two,
-so the first DIV edge came a whole count late. div_ratio clocks the chain
-from kit inverters at the full supply and cannot see this. The fix, a clock
-of full swing on the divider's supply or a first cell that takes the
-buffer's swing, and div_ratio clocked through the VCO's own buffer, are
-still to come, and the slow_cold loop rows stay in signoff/pending.
+so the first DIV edge came a whole count late. div_ratio clocked the chain
+from kit inverters at the full supply and could not see this.
+
+At 2.7 GHz the buffer's two VDDB stages give 0.11 to 0.81 V at slow_cold,
+and the first cell also needs clock edges under about 35 ps there: in
+scratch decks a clean pulse with 48 ps edges (20 to 80%) made it divide by
+3 with P0 low, and 29 ps edges by 2, at any duty from 40 to 60%. A chain of
+four inverters on VDDD inside the VCO's buffer counted right at slow_cold,
+slow_hot and typ, but overshot its rail by about 50 mV at fast_hot, 1.36 V
+on a 1.31 V supply, over the 1.32 V oxide row of the VCO. Inverters
+DC-coupled behind the VDDB stages drifted off their threshold and stuck
+low. The buffer now stands in a block of its own, ckbuf, unchanged and on
+VDDB, and the divider has a receiver, ckrx, on VDDD in front of cell 1, an
+AC-coupled stage held at its own threshold and inverters of 4/2, 8/4 and
+16/8 um, which gave 26 ps edges into the first cell at slow_cold.
+
+div_ratio now clocks the chain through ckbuf and ckrx from differential sine
+sources at 2.7 GHz that stand for the tank, with the tank's common mode and
+swing from settled runs of the bias, VCO and tank at VCTRL = VDD/2, and the
+headers of the bias block as supplies. RST falls at 20 ns, once the coupling
+capacitors have settled. With Gear steps of 20 ps the receiver ran on its
+own at about 450 MHz at slow_cold and missed every count, while a 60 ns copy
+of the deck with the loop runs' trapezoidal 20 ps steps followed every
+cycle, so div_ratio takes steps of at most 5 ps. It counts right at all five
+corners, and divider_start reads -0.46 to +0.80 ns, the receiver adding its
+delay at the slow corners. scripts/oxide.tcl now reads the devices of
+instances inside the VCO, so ckbuf stays in the oxide row.
 
 Loop gain with the measured Kvco
 --------------------------------
@@ -552,14 +584,17 @@ Schematics without wires
 
 Every leaf schematic, from the first cut on, joined its devices by a net
 label on each pin and held no wire, so xschem netlisted them right but a
-designer could not read them as circuits. loop_filter, pfd and bias are now
-drawn with wires, with labels only on ports, supplies and the bias and
-control lines that run across the sheet. For each, netgen with the kit's
-setup file compared the netlist that xschem made before and after the
-redraw and reported that the circuits match uniquely. netgen leaves the
-cparasitic wire loads out of that comparison, and they kept their names and
-values. vco, cp, div23 and div23s still hold no wire and stand in
-signoff/pending.
+designer could not read them as circuits. All of them are now drawn with
+wires, with labels only on ports, supplies, the bias and control lines that
+run across the sheet, and the inner nets that benches read by name. For
+each redrawn sheet, netgen with the kit's setup file compared the netlist
+that xschem made before and after the redraw and reported that the circuits
+match uniquely, and a comparison of every device's model, parameters and
+pins by name found them the same. netgen leaves the cparasitic wire loads
+out of its comparison and treats the two pins of an rppd resistor as
+interchangeable, which the comparison by name covers. The sheets were
+checked for loose wire ends and shorts by script, and have not been
+reviewed on screen with their text.
 
 Loop run time
 -------------

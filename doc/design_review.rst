@@ -157,7 +157,8 @@ until it does.
      - serious
      - Every run that reports a frequency or closes the loop starts from a
        settle run of its corner and band, all nodes set by .ic at a zero
-       crossing of the inductor voltage, with only the filter nodes moved.
+       crossing of the inductor voltage, the filter nodes set to the start
+       level and the varactor channels moved with VCTRL.
      - lock_integer and lock_fractional. vco_tuning.
    * - 19
      - The local Kvco at the lock point was 913 MHz/V against the 600 that
@@ -184,10 +185,13 @@ until it does.
      - The divider cell misses every count at slow_hot and slow_cold, at
        about 2.5 GHz against 2.7 GHz.
      - serious
-     - A faster cell of 35 devices, against 54 and four capacitors.
-     - divider_ratio at 2.7 GHz at every corner, on a full-swing clock.
-       loop_divider_counts on the VCO's clock, which still fails at
-       slow_cold and stands in signoff/pending.
+     - A faster cell of 35 devices, against 54 and four capacitors. The
+       VCO's clock buffer swings only 0.11 to 0.81 V at slow_cold, so a
+       receiver on the divider supply rebuilds the clock for the first
+       cell.
+     - divider_ratio at 2.7 GHz at every corner, clocked through the VCO's
+       buffer and the receiver from sources that stand for the tank.
+       loop_divider_counts in the fractional loop at every corner.
    * - 22
      - A loop run costs about an hour of CPU, so loop_int cannot hold a
        60-minute bench budget and CI runs for about two hours.
@@ -196,17 +200,18 @@ until it does.
        chosen from the VCO, bias and tank alone with one settle run of the
        whole macro, and the two signs of loop_int in parallel. Each loop run
        at most 45 minutes of CPU, each bench at most 60 minutes of wall time.
-     - The time of every run printed by the loop benches, which is still
-       ngspice's elapsed analysis time and not its CPU. The wall time
-       printed by .ci/run.
+     - The CPU of every run, which the loop benches print as cpu_s, read
+       from the shell's times builtin around ngspice. The wall time printed
+       by .ci/run.
    * - 25
      - The varactor bias is a divider of VDDB plus a diode with 0.6 pF, so
        the supply and the noise of the bias and gate resistors tune the
        tank, and the tail gate line is unfiltered. vco_pn leaves all of
        them out.
      - serious
-     - Varactor gate bias behind 12 kOhm and 38 pF, tail gate behind 50 kOhm
-       and 3 pF. vco_tune and vco_pn carry the bias block and header, and
+     - Varactor gate bias from a diode of 40 uA behind 1 kOhm and 9.6 pF,
+       which settles in about 70 ns after the tank starts, tail gate behind
+       50 kOhm and 3 pF. vco_tune and vco_pn carry the bias block and header, and
        vco_pn adds the frequency noise of every node that tunes the tank.
      - vco_phase_noise (stretch) from the whole noise.
    * - 26

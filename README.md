@@ -86,6 +86,7 @@ P must arrive between 0.1 ns and 20 ns after the DIV rising edge, while no cell 
 | `make sim` | runs the main job, the fractional loop at the typical corner, and prints its figures |
 | `make test` | runs the unit tests, then `signoff run` whole on each configuration in signoff/, then prints signoff/pending |
 | `make half-step` | runs the integer loop at typ at half the loop benches' step and writes its figures to build/half_step.txt |
+| `make crossed` | runs each block's shortest bench at the crossed corners of corners/crossed.toml, outside CI, and writes the table doc/crossed_corners.rst |
 
 `make test` is what CI runs (.ci/run), which prints its wall time at the end. A loop run simulates the whole macro at transistor level over 1.6 us. In the run of the results above, `make test` took 63 minutes on 8 cores. `make half-step` ended at the bench's time-out of 60 minutes in its one run so far, which shared the machine with other loop runs, and its loop decks were then run on their own (design notes, Loop step).
 
