@@ -10,6 +10,7 @@ T {miscounts on clock edges slower than about 35 ps (20 to 80%), so the clock is
 T {here and not in the vco, since a rail-to-rail chain overshoots its rail by about 50 mV at fast_hot, over the 1.32 V the vco oxides may see} 180 -330 0 0 0.2 0.2 {}
 T {first stage AC-coupled and held at its own threshold by RXE, since the vco clock is not centred on it} 380 -300 0 0 0.2 0.2 {}
 T {tapered drivers give 26 ps edges into the first cell at slow_cold} 680 -240 0 0 0.2 0.2 {}
+T {CK2 and CK3 are named for the benches, which set them at the operating point} 680 -210 0 0 0.2 0.2 {}
 C {ipin.sym} 250 60 0 0 {name=p1 lab=CKI}
 C {opin.sym} 1250 60 0 0 {name=p2 lab=CKO}
 C {iopin.sym} 400 -80 0 1 {name=p3 lab=VDD}
@@ -32,6 +33,8 @@ C {sg13g2_pr/cap_cpara.sym} 1000 130 0 0 {name=CW4 model=cparasitic C=2f spicepr
 C {lab_pin.sym} 1000 160 0 0 {name=l_CW4 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=M4P l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 120 0 0 {name=M4N l=0.13u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_wire.sym} 760 60 0 0 {name=l_ck2 lab=CK2}
+C {lab_wire.sym} 960 60 0 0 {name=l_ck3 lab=CK3}
 N 250 60 290 60 {lab=CKI}
 N 350 60 400 60 {lab=XE}
 N 400 60 440 60 {lab=XE}
