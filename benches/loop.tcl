@@ -362,9 +362,12 @@ proc loop_deck {name sign} {
     file mkdir $dir
     set body [hold_lines [step_pwl $vdd 0 $release] [step_pwl 0 $vdd $enable]]
     if {$mode eq "frac"} {
+        # ngspice lowers the case of the d_cosim image path, so the image is
+        # copied into the run folder and named without a path
+        file copy -force [file join $root build rtl aster_lock_mash.vvp] $dir
         set text [sim::slurp [file join $root spice mash_cosim.spice]]
         lappend body "" "* modulator on DIV through d_cosim" \
-            [string map [list {$ROOT} $root] $text] \
+            [string map [list {$ROOT/build/rtl/} {}] $text] \
             "xmash div rst p0 p1 p2 p3 p4 p5 vdd vss mash_cosim int_code=$nint frac_code=$frac"
         set pcode mash
     } else {

@@ -174,7 +174,10 @@ proc crossed::write_doc {path corners failed} {
     puts $channel "    signoff sim $config [join $benches] --corner CORNER --samples 0"
     puts $channel ""
     puts $channel "one corner a run. Each cell is the figure that signoff printed for the"
-    puts $channel "row at that corner, with its verdict where the row was not met."
+    puts $channel "row at that corner, with its verdict where the row was not met. div_ratio"
+    puts $channel "picks the tank's common mode and swing by supply and temperature, so a"
+    puts $channel "crossed corner at 1.20 V takes those of typ, and one at 1.08 V or 1.32 V"
+    puts $channel "those of the locked corner at its supply and temperature."
     puts $channel ""
     puts $channel $grid
     puts $channel ""
