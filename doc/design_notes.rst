@@ -533,6 +533,30 @@ corners, and divider_start reads -0.46 to +0.80 ns, the receiver adding its
 delay at the slow corners. scripts/oxide.tcl now reads the devices of
 instances inside the VCO, so ckbuf stays in the oxide row.
 
+Receiver operating point at slow_cold
+-------------------------------------
+
+With the receiver in the divider, the operating point of the loop bench's
+settle run failed at slow_cold, gmin and source stepping both. The
+receiver's stages all sit at their threshold in an operating point, since
+its input is AC-coupled and its first stage is held there by RXE, and a
+copy of the deck with the receiver shorted found its operating point. The
+settle run now starts the receiver's later stages at the rails by .ic
+(CK2 low, CK3 high, its output low), which is the state of a stopped clock
+and frees the operating point. Every later run of the bench starts from
+the settle run's nodes.
+
+Modulator image path
+--------------------
+
+All five fractional loop runs of one round divided by 64 throughout, with
+every P bit low. The runs stood in folders whose names held capitals, and
+ngspice lowers the case of the d_cosim image path, so Icarus could not open
+the modulator image and its outputs stayed low, which only the count check
+caught. The loop bench now copies the image into each run folder and names
+it without a path, and a log line saying that a file could not be opened
+now fails the run.
+
 Loop gain with the measured Kvco
 --------------------------------
 

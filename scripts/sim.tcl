@@ -60,6 +60,7 @@ proc sim::check_log {deck log text {tolerated {}}} {
         {(?n)^.*gmin stepping failed.*$}
         {(?n)^.*source stepping failed.*$}
         {(?n)^.*could not find a valid modelname.*$}
+        {(?n)^.*Unable to open input file.*$}
     } {
         foreach line [regexp -all -inline $pattern $text] {
             set known 0

@@ -104,6 +104,10 @@ test log-reversal-other {a tolerated line leaves other errors failing, in either
         [catch {sim::check_log deck log "Error: no such vector v(x)\n$reversal\n" [list $reversal_pattern]}]
 } -result {1 1}
 
+test log-image {a co-simulation image that Icarus cannot open fails} -body {
+    sim::check_log deck log "/work/x/aster_lock_mash.vvp: Unable to open input file.\n"
+} -returnCodes error -match glob -result {ngspice failed on deck: /work/x/aster_lock_mash.vvp: Unable to open input file.*}
+
 test cpu-known {the child line gives the CPU, user and system added} -body {
     sim::cpu_seconds "x\ncpu times:\n0m0.010000s 0m0.020000s\n1m2.500000s 0m0.500000s\n"
 } -result 63.0
