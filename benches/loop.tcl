@@ -248,11 +248,14 @@ set dir [file join $work settle]
 file mkdir $dir
 set body [hold_lines [logic 1] 0]
 # The clock receiver's self-biased stages all sit at their threshold in an
-# operating point, where it failed at slow_cold, so its stages start low, high
-# and low.
+# operating point, which then failed at slow_cold, so its stages start low,
+# high and low. Even so the matrix went singular at a node of the held
+# divider there, and a shunt of 1 TOhm on every node, 1 pA at 1 V, lets the
+# operating point through.
 lappend body "" "* filter at the estimate, tank kicked" \
     ".ic v(xtop.vf)=$vestimate v(xtop.xlf.plate)=$vestimate v(xtop.vctrl)=$vestimate" \
     ".ic v(xtop.xdiv.xrx.ck2)=0 v(xtop.xdiv.xrx.ck3)=$vdd v(xtop.xdiv.ckr)=0" \
+    ".option rshunt=1e12" \
     "ikick lp ln pulse(0 2m 0 20p 20p 60p 1)" \
     ".control" \
     "set num_threads=1" \
