@@ -542,8 +542,12 @@ receiver's stages all sit at their threshold in an operating point, since
 its input is AC-coupled and its first stage is held there by RXE, and a
 copy of the deck with the receiver shorted found its operating point. The
 settle run now starts the receiver's later stages at the rails by .ic
-(CK2 low, CK3 high, its output low), which is the state of a stopped clock
-and frees the operating point. Every later run of the bench starts from
+(CK2 low, CK3 high, its output low), which is the state of a stopped clock.
+With the schematics redrawn, the same operating point failed again with a
+singular matrix at a node of the held divider. Either a shunt of 1 TOhm on
+every node, or .ic on the divider's modulus nodes, or the sparse solver in
+place of KLU let it through in copies of the deck, and the settle run now
+carries the shunt, 1 pA at 1 V. Every later run of the bench starts from
 the settle run's nodes.
 
 Modulator image path
