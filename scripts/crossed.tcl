@@ -12,6 +12,10 @@ namespace eval crossed {
 
 # one signoff sim line of a row's verdict
 proc crossed::parse_row {line} {
+    # a row with no figure names no corner; its reason follows
+    if {[regexp {^row ([a-z0-9_]+), not measured: (.+)$} $line -> name reason]} {
+        return [list $name {not measured} {} {} {} {}]
+    }
     set pattern {^row ([a-z0-9_]+), ([^:]+): (\S+) ?(\S*) \((.*)\) at (\S+)$}
     if {![regexp $pattern $line -> name status value unit limit where]} {
         error "row line not understood: $line"
@@ -30,7 +34,7 @@ proc crossed::rows {text corner} {
             continue
         }
         lassign [crossed::parse_row $line] name status value unit limit where
-        if {$where ne $corner} {
+        if {$where ne $corner && $status ne "not measured"} {
             error "row $name read at $where, not at $corner"
         }
         lappend rows [list $name $status $value $unit $limit]
@@ -98,6 +102,11 @@ proc crossed::table {corners} {
             if {$name ni $names} {
                 lappend names $name
             }
+            if {$status eq "not measured"} {
+                dict set cells $name $corner {not measured}
+                lappend missed "$name at $corner"
+                continue
+            }
             dict set limits $name "$limit [string trim $unit]"
             set text [format %.4g $value]
             if {![string match {met*} $status]} {
@@ -110,7 +119,11 @@ proc crossed::table {corners} {
     set header [list Row Limit {*}$corners]
     set lines {}
     foreach name $names {
-        set line [list $name [string trim [dict get $limits $name]]]
+        set limit {}
+        if {[dict exists $limits $name]} {
+            set limit [string trim [dict get $limits $name]]
+        }
+        set line [list $name $limit]
         foreach corner $corners {
             if {[dict exists $cells $name $corner]} {
                 lappend line [dict get $cells $name $corner]

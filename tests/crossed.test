@@ -20,6 +20,19 @@ test row-nan {a value that is no number fails} -body {
     crossed::parse_row {row pump_mismatch, met on the schematic: nan % (at most 3) at ss_bcs_cold}
 } -returnCodes error -match glob -result {row value is no number*}
 
+test row-unmeasured {a row with no figure reads as not measured} -body {
+    crossed::parse_row {row pd_current, not measured: 1 of 1 runs gave no value: at fs_cold, the deck failed}
+} -result {pd_current {not measured} {} {} {} {}}
+
+test table-unmeasured {a row not measured at one corner is listed and marked there} -setup {
+    set crossed::folder [makeDirectory crossedruns3]
+    makeFile "row pd_current, met on the schematic: 0.35 uA (at most 5) at ss_bcs_hot\n" ss_bcs_hot.txt $crossed::folder
+    makeFile "row pd_current, not measured: 1 of 1 runs gave no value\n" fs_cold.txt $crossed::folder
+} -body {
+    set result [crossed::table {ss_bcs_hot fs_cold}]
+    list [lindex $result 1] [regexp {\| 0.35 +\| not measured \|} [lindex $result 0]]
+} -result {{{pd_current at fs_cold}} 1}
+
 test rows-order {rows come in the order printed} -body {
     lmap row [crossed::rows $good ss_bcs_cold] {lindex $row 0}
 } -result {pump_mismatch pfd_reset_pulse divider_ratio}
