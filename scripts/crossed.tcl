@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] sim.tcl]
+
 namespace eval crossed {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable config corners/crossed.toml
@@ -79,13 +81,6 @@ proc crossed::run {corners} {
     return $failed
 }
 
-proc crossed::slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # the table of rows against corners, as reStructuredText
 proc crossed::table {corners} {
     set names {}
@@ -97,7 +92,7 @@ proc crossed::table {corners} {
         if {![file exists $path]} {
             error "no output for $corner: $path"
         }
-        foreach row [crossed::rows [crossed::slurp $path] $corner] {
+        foreach row [crossed::rows [sim::slurp $path] $corner] {
             lassign $row name status value unit limit
             if {$name ni $names} {
                 lappend names $name
@@ -225,7 +220,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             set failed {}
             foreach corner $corners {
                 set status [crossed::output $corner].status
-                if {![file exists $status] || [string trim [crossed::slurp $status]] ne "0"} {
+                if {![file exists $status] || [string trim [sim::slurp $status]] ne "0"} {
                     lappend failed $corner
                 }
             }

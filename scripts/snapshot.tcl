@@ -117,31 +117,27 @@ proc snapshot::state {raw plus minus} {
 }
 
 # the same state with the given nodes moved by one step, which keeps the
-# small settled drops between them (leakage through the filter resistors)
+# differences between them
 proc snapshot::shift {state nodes step} {
-    if {![string is double -strict $step]} {
-        error "step '$step' is not a number"
-    }
-    foreach node $nodes {
-        if {![dict exists $state $node]} {
-            error "no node $node in the snapshot to move by $step"
-        }
-        dict set state $node [expr {[dict get $state $node] + $step}]
-    }
-    return $state
+    snapshot::assign $state $nodes $step 1
 }
 
 # the same state with the given nodes set to one level, which drops the
 # charge still moving between them when the snapshot was taken
 proc snapshot::level {state nodes level} {
-    if {![string is double -strict $level]} {
-        error "level '$level' is not a number"
+    snapshot::assign $state $nodes $level 0
+}
+
+proc snapshot::assign {state nodes value relative} {
+    if {![string is double -strict $value]} {
+        error "'$value' is not a number"
     }
     foreach node $nodes {
         if {![dict exists $state $node]} {
-            error "no node $node in the snapshot to set to $level"
+            error "no node $node in the snapshot"
         }
-        dict set state $node $level
+        set base [expr {$relative ? [dict get $state $node] : 0.0}]
+        dict set state $node [expr {$base + $value}]
     }
     return $state
 }
