@@ -379,7 +379,9 @@ about 1 kOhm at VM, which costs about 0.35 mW. In the same 1.2 us run at
 fast_cold VG settled within 0.1 mV by 0.2 us. VG and VM moved up 5 to 10
 mV, which lowers the bands by 3 to 6 MHz. The filter corner of VG moved
 from about 0.1 MHz to 2 MHz, and vco_pn adds the noise of the diode and of
-the divider through it.
+the divider through it. With this and the filter start of the loop runs
+(Filter start from the snapshot), pull_fractional read 0.02 to 0.23 at the
+five corners in the run of `.ci/run` on commit 1a513b7.
 
 Buffer supply ripple
 --------------------
@@ -624,6 +626,33 @@ interchangeable, which the comparison by name covers. The sheets were
 checked for loose wire ends and shorts by script, and have not been
 reviewed on screen with their text.
 
+Crossed corners
+---------------
+
+`make crossed` runs each block's shortest bench (pfd_reset, cp_match and
+cp_noise, div_ratio, vco_tune, pdcurrent and wakeup, which holds the bias,
+headers and filter) at nine crossings of the specification's ranges, defined
+in corners/crossed.toml, and writes doc/crossed_corners.rst from what signoff
+printed. The locked corners are unchanged.
+
+At ff with wcs passives, 1.32 V and 125 C, vco_tuning missed by 26.3 MHz.
+The high MIM capacitance with the fast transistors put band 0 at 2358 MHz
+with a span of 231 MHz, so no code reaches 2.50 GHz within 0.40 V of the
+rails. At -40 C the same crossing kept 3.4 MHz. The band plan has no room
+for the capacitance spread at the fast corner, and the case stands in
+signoff/pending until the top band is raised or the fixed capacitance cut.
+At ss with bcs passives and 125 C the bands sit high and a code still
+covers the range with 19.5 MHz to spare.
+
+The power-down current at -40 C is below a nanoampere, which signoff took
+for a figure without its unit's prefix, so pdcurrent now declares i_pd_ua as
+printed. Most runs shared the machine with a CI run at low priority, and
+at ss_bcs_cold, ff_low_hot, sf_cold, sf_hot, fs_cold and fs_hot vco_tune and
+wakeup ran past their time-outs, so the VCO rows and wake_up are not
+measured there. The two ff and wcs crossings were run again on their own.
+The missing figures stand in signoff/pending until `make crossed` is rerun
+on an idle machine.
+
 Loop run time
 -------------
 
@@ -644,14 +673,15 @@ In the run of `.ci/run` on commit 3304f06 each loop run printed 1669 to
 1965 s, the loop benches took 39 to 45 minutes of wall time, and `make test`
 63 minutes, with every bench of the configuration sharing the 8 cores.
 
-The figures that the benches print as cpu_s are ngspice's total analysis
-time, which is elapsed time, not CPU. A loop deck at half the step,
-rerun on its own at low priority beside other work, printed 4510 s where the
-process had 1980 s of CPU, and the band runs printed 1600 to 1800 s per bench
-in the CI run against 461 s in an earlier loop_int run on a less loaded
-machine. So the printed figures hold CPU only on an idle machine, and the
-CPU of the loop runs in the CI run is not known from them. Reading ngspice's
-CPU time in place of its analysis time is still to be done.
+ngspice's total analysis time, which the benches first printed as cpu_s,
+is elapsed time, not CPU. A loop deck at half the step, rerun on its own at
+low priority beside other work, printed 4510 s where the process had 1980 s
+of CPU. Each run is now started from a shell that prints its times builtin
+after ngspice ends, and the benches add up the user and system CPU of the
+child (scripts/sim.tcl). In the run of `.ci/run` on commit 1a513b7 each loop
+run took 960 to 1189 s of CPU, each fractional loop bench 1584 to 1904 s in
+all and the integer one 2647 s, and `.ci/run` took 3600 s of wall time on
+8 cores.
 
 Loop step
 ---------

@@ -165,7 +165,7 @@ proc crossed::grid_line {cells widths} {
     return $text
 }
 
-proc crossed::write_doc {path corners failed} {
+proc crossed::write_doc {path corners failed {unfinished {}}} {
     variable config
     variable benches
     lassign [crossed::table $corners] grid missed
@@ -189,8 +189,12 @@ proc crossed::write_doc {path corners failed} {
     puts $channel ""
     puts $channel $grid
     puts $channel ""
+    if {[llength $unfinished]} {
+        puts $channel "No finished run of signoff sim stands at [join $unfinished {, }]."
+        puts $channel ""
+    }
     if {[llength $missed] == 0 && [llength $failed] == 0} {
-        puts $channel "Every row was met at every crossed corner."
+        puts $channel "Every row was met at every crossed corner in the table."
     } else {
         if {[llength $missed]} {
             puts $channel "Not met: [join $missed {, }]."
@@ -217,15 +221,24 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             }
         }
         table {
-            set failed {}
+            # a corner whose run has not finished is listed, not tabled
+            set ran {}
+            set unfinished {}
+            set erred {}
             foreach corner $corners {
                 set status [crossed::output $corner].status
-                if {![file exists $status] || [string trim [sim::slurp $status]] ne "0"} {
-                    lappend failed $corner
+                if {![file exists $status]} {
+                    lappend unfinished $corner
+                    continue
+                }
+                lappend ran $corner
+                if {[string trim [sim::slurp $status]] ne "0"} {
+                    lappend erred $corner
                 }
             }
             lassign [crossed::write_doc [file join $crossed::root doc crossed_corners.rst] \
-                $corners $failed] missed failed
+                $ran $erred $unfinished] missed failed
+            set failed [concat $failed $unfinished]
             puts "crossed corners: [llength $missed] rows missed, [llength $failed] runs failed"
             if {[llength $failed]} {
                 exit 1

@@ -17,30 +17,31 @@ This release is the whole synthesizer at transistor level. The leaf cells are xs
 
 ## Results
 
-The figures below come from a run of `.ci/run` on a clean clone of commit 3304f06 (its build/signoff/aster_lock/spec folder), which ended SIGNOFF OPEN after 3774 s of wall time on 8 cores. Every figure is from the schematic with estimated wire loads. Noise figures are estimates from .noise, since ngspice has no periodic noise analysis. Rows that are not met stand in signoff/pending with their reasons. The integer loop runs only at typ, as its row asks.
+The figures below come from a run of `.ci/run` on a clean clone of commit 1a513b7 (its build/signoff/aster_lock/spec folder), which ended SIGNOFF OPEN after 3600 s of wall time on 8 cores. Every figure is from the schematic with estimated wire loads. Noise figures are estimates from .noise, since ngspice has no periodic noise analysis. Rows that are not met stand in signoff/pending with their reasons. The integer loop runs only at typ, as its row asks. The pump's worst mismatch sample at each corner comes from a row of the project's own, pump_mismatch_corners, which draws 30 samples at every corner against a design target of 2% that leaves room for the drawn layout.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| Pump noise at 1 MHz (pA/rtHz) | at most 15 | 8.17 | 8.04 | 6.79 | 8.32 | 10.48 |
-| Pump mismatch (%) | at most 3 | 0.40 | 1.30 | 0.45 | 0.39 | 1.77 |
-| Pump mismatch, worst of 30 samples (%) | at most 3 | 1.43 | | | | |
-| VCO band cover margin (MHz) | at least 0 | 39.3 | 32.4 | 40.0 | 71.5 | 38.4 |
-| Local Kvco at the lock point (MHz/V) | | 570 | 683 | 765 | 578 | 528 |
-| CKO duty (%) | 45 to 55 | 51.3 | 52.7 | 51.6 | 50.3 | 50.1 |
+| Pump noise at 1 MHz (pA/rtHz) | at most 15 | 8.35 | 8.25 | 6.95 | 8.51 | 10.70 |
+| Pump mismatch (%) | at most 3 | 1.12 | 0.65 | 1.17 | 1.15 | 1.15 |
+| Pump mismatch, worst of 30 samples (%) | at most 3 | 1.40 |  |  |  |  |
+| Pump mismatch, worst of 30 samples at each corner (%) | at most 2, own | 1.40 | 0.85 | 1.53 | 1.47 | 1.62 |
+| VCO band cover margin (MHz) | at least 0 | 38.9 | 31.1 | 43.0 | 70.8 | 35.0 |
+| Local Kvco at the lock point (MHz/V) | | 589 | 689 | 795 | 577 | 537 |
+| CKO duty (%) | 45 to 55 | 51.1 | 51.9 | 51.0 | 50.2 | 50.0 |
 | Largest voltage across a VCO gate oxide (V) | at most 1.32 | 1.20 | 1.08 | 1.08 | 1.32 | 1.32 |
-| Wake-up (us) | at most 2 | 0.52 | 0.60 | 0.64 | 0.44 | 0.42 |
-| Power-down current (uA) | at most 5 | | | | | 3.80 |
+| Wake-up (us) | at most 2 | 0.52 | 0.60 | 0.69 | 0.44 | 0.43 |
+| Power-down current (uA) | at most 5 |  |  |  |  | 3.82 |
 | Reset pulse of the pfd (ps) | 150 to 350 | 216 | 313 | 329 | 155 | 152 |
 | Divider miscounts with P stepping at both ends of its window (of 6) | 0 | 0 | 0 | 0 | 0 | 0 |
-| First DIV edge after release, less one count (ns) | -1 to 1 | 0.05 | 0.70 | 0.68 | -0.31 | -0.24 |
-| Integer loop phase error, worst of both start signs (ns) | at most 1.0 | 0.964 | | | | |
-| Fractional loop phase error (ns) | at most 2.0 | 0.59 | 0.90 | 45.1 | 0.64 | 0.65 |
-| Fractional loop pull ratio | at most 0.5 | 0.20 | 0.34 | 47.1 | 0.77 | 0.86 |
-| Divider counts off the modulator's sequence in the fractional loop (of 40) | 0 | 0 | 0 | 19 | 0 | 0 |
-| Power locked to the fractional ratio (mW) | at most 11 | 5.36 | | | | |
-| VCO phase noise at 1 MHz, estimate (dBc/Hz) | stretch, at most -110 | -91.9 | -96.2 | -95.1 | -90.5 | -92.2 |
+| First DIV edge after release, less one count (ns) | -1 to 1 | -0.03 | 0.74 | 0.80 | -0.46 | -0.38 |
+| Integer loop phase error, worst of both start signs (ns) | at most 1.0 | 0.562 |  |  |  |  |
+| Fractional loop phase error (ns) | at most 2.0 | 0.96 | 1.04 | 1.02 | 0.98 | 0.92 |
+| Fractional loop pull ratio | at most 0.5 | 0.02 | 0.02 | 0.10 | 0.23 | 0.13 |
+| Divider counts off the modulator's sequence in the fractional loop (of 40) | 0 | 0 | 0 | 0 | 0 | 0 |
+| Power locked to the fractional ratio (mW) | at most 11 | 6.16 |  |  |  |  |
+| VCO phase noise at 1 MHz, estimate (dBc/Hz) | stretch, at most -110 | -90.2 | -92.7 | -93.5 | -89.4 | -90.1 |
 
-The integer loop ended 0.112 ns off from the start 2 MHz above its target and 0.964 ns off from the start 2 MHz below it. At slow_cold the first divider cell does not follow the VCO's clock, which swings only 0.05 to 0.94 V there, so the fractional loop does not lock at that corner. The phase-noise estimate is set by the tail gate line of the VCO, which tunes the tank through its swing (doc/design_notes.rst). A rerun of the integer loop at half the step is recorded in the design notes (Loop step). In that CI run the loop benches took 39 to 45 minutes of wall time each, with the other benches running beside them. The cpu_s figures that the benches print are ngspice's analysis time, which is elapsed time and holds CPU only on an idle machine (design notes, Loop run time).
+The integer loop ended at most 0.562 ns off over the last 20 cycles from both start signs. The fractional loop holds 0.92 to 1.04 ns and a pull ratio of 0.02 to 0.23 over the five corners, with every divider count on the modulator's sequence. The phase-noise estimate is set by the tail gate line of the VCO, which tunes the tank through its swing (doc/design_notes.rst). A rerun of the integer loop at half the step, on an earlier commit, is recorded in the design notes (Loop step). In that CI run each loop run took 960 to 1189 s of CPU, each fractional loop bench 1584 to 1904 s and the integer one 2647 s, as the benches print them (cpu_s). Each block's shortest bench at the crossed corners is in doc/crossed_corners.rst.
 
 ## Ports
 
@@ -88,7 +89,7 @@ P must arrive between 0.1 ns and 20 ns after the DIV rising edge, while no cell 
 | `make half-step` | runs the integer loop at typ at half the loop benches' step and writes its figures to build/half_step.txt |
 | `make crossed` | runs each block's shortest bench at the crossed corners of corners/crossed.toml, outside CI, and writes the table doc/crossed_corners.rst |
 
-`make test` is what CI runs (.ci/run), which prints its wall time at the end. A loop run simulates the whole macro at transistor level over 1.6 us. In the run of the results above, `make test` took 63 minutes on 8 cores. `make half-step` ended at the bench's time-out of 60 minutes in its one run so far, which shared the machine with other loop runs, and its loop decks were then run on their own (design notes, Loop step).
+`make test` is what CI runs (.ci/run), which prints its wall time at the end. A loop run simulates the whole macro at transistor level over 1.6 us. In the run of the results above, `.ci/run` took 60 minutes on 8 cores. `make half-step` ended at the bench's time-out of 60 minutes in its one run so far, which shared the machine with other loop runs, and its loop decks were then run on their own (design notes, Loop step).
 
 ## Tools
 
