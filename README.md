@@ -41,7 +41,7 @@ The figures below come from a run of `.ci/run` on a clean clone of commit 1a513b
 | Power locked to the fractional ratio (mW) | at most 11 | 6.16 |  |  |  |  |
 | VCO phase noise at 1 MHz, estimate (dBc/Hz) | stretch, at most -110 | -90.2 | -92.7 | -93.5 | -89.4 | -90.1 |
 
-The integer loop ended at most 0.562 ns off over the last 20 cycles from both start signs. The fractional loop holds 0.92 to 1.04 ns and a pull ratio of 0.02 to 0.23 over the five corners, with every divider count on the modulator's sequence. The phase-noise estimate is set by the tail gate line of the VCO, which tunes the tank through its swing (doc/design_notes.rst). A rerun of the integer loop at half the step, on an earlier commit, is recorded in the design notes (Loop step). In that CI run each loop run took 960 to 1189 s of CPU, each fractional loop bench 1584 to 1904 s and the integer one 2647 s, as the benches print them (cpu_s). Each block's shortest bench at the crossed corners is in doc/crossed_corners.rst.
+The integer loop ended at most 0.562 ns off over the last 20 cycles from both start signs. The fractional loop holds 0.92 to 1.04 ns and a pull ratio of 0.02 to 0.23 over the five corners, with every divider count on the modulator's sequence. The phase-noise estimate is set by the tail gate line of the VCO, which tunes the tank through its swing (doc/design_notes.rst). A rerun of the integer loop at half the step, on an earlier commit, is recorded in the design notes (Loop step). In that CI run each loop run took 960 to 1189 s of CPU, each fractional loop bench 1584 to 1904 s and the integer one 2647 s, as the benches print them (cpu_s). Each block's shortest bench at the crossed corners is in doc/crossed_corners.rst. There vco_tuning misses by 26.3 MHz at ff with wcs passives, 1.32 V and 125 C, and the VCO rows and wake_up are not measured at six crossings, whose runs ran past their time-outs on a loaded machine. Both stand in signoff/pending.
 
 ## Ports
 
