@@ -533,7 +533,10 @@ of the deck with the loop runs' trapezoidal 20 ps steps followed every
 cycle, so div_ratio takes steps of at most 5 ps. It counts right at all five
 corners, and divider_start reads -0.46 to +0.80 ns, the receiver adding its
 delay at the slow corners. scripts/oxide.tcl now reads the devices of
-instances inside the VCO, so ckbuf stays in the oxide row.
+instances inside the VCO, so ckbuf stays in the oxide row. xschem writes
+the ckbuf subcircuit into the vco netlist as well, so runs that list both
+cells define it twice and ngspice keeps the first with a warning. The two
+come from the same schematic, but the duplicate is still to be taken out.
 
 Receiver operating point at slow_cold
 -------------------------------------
