@@ -148,8 +148,12 @@ set pump_time [sim::column $pump_table time]
 set vpre [edges::time_average $pump_time [sim::column $pump_table vc] [expr {$pre_end - 0.1e-6}] $pre_end]
 
 set saved "v($tank_plus) v($tank_minus) v($clock)"
+# The power-down operating point of this deck failed gmin and source
+# stepping at sf_cold. Shunts of 10 GOhm on every node let it converge, and
+# their 100 pA a volt is nothing beside the bias currents.
 set vco [deck vco 1 [list {*}[vco_load] \
     ".ic v($tank_plus)=[expr {$vdd / 2 + 0.05}] v($tank_minus)=[expr {$vdd / 2 - 0.05}]" \
+    ".option rshunt=1e10" \
     ".control" \
     "set num_threads=1" \
     "save $saved" \
