@@ -641,20 +641,53 @@ printed. The locked corners are unchanged.
 At ff with wcs passives, 1.32 V and 125 C, vco_tuning missed by 26.3 MHz.
 The high MIM capacitance with the fast transistors put band 0 at 2358 MHz
 with a span of 231 MHz, so no code reaches 2.50 GHz within 0.40 V of the
-rails. At -40 C the same crossing kept 3.4 MHz. The band plan has no room
-for the capacitance spread at the fast corner, and the case stands in
-signoff/pending until the top band is raised or the fixed capacitance cut.
-At ss with bcs passives and 125 C the bands sit high and a code still
-covers the range with 19.5 MHz to spare.
+rails. At -40 C the same crossing kept 3.4 MHz. At ss with bcs passives and
+-40 C the bands sit highest, band 0 at 2631 MHz, and band 3 covers the range
+with 14.8 MHz to spare.
+
+Over the five locked and nine crossed corners the centre of band 0 spreads
+over 273 MHz. A code covers the range when its centre lies in a window
+around 2.45 GHz as wide as its span less 100 MHz. The window is narrowest at
+1.08 V, 54 to 64 MHz at ff with bcs passives and 125 C and 71 to 81 MHz at
+slow_hot, and widest at 1.32 V, 107 to 145 MHz. Raising every band, the
+first remedy considered, trades the miss at ff_wcs_hot against the margin
+of band 3 at ss_bcs_cold, and at the present step the two sum to -11.5 MHz.
+A larger step lowers band 3 against band 0, but the step may not exceed the
+narrowest window less twice the margin, or a temperature between two
+corners leaves the tank between two codes. A scratch calculation, not kept
+in the project, that scales these vco_tune figures for a raised ladder and
+a larger step found at best 3 MHz of margin at every corner with the spans
+as they are, which is within its own error. It found 13 MHz with spans 12%
+wider and 20 MHz with spans 20% wider, each with a step about 10% larger
+and every band about 1% higher. A span that much wider in the same control
+range raises Kvco at the lock point by as much, above the 600 MHz/V that
+the filter is sized for, unless the varactor's C-V curve is straightened
+with staggered biases, and the loop rows would then be run again at every
+corner. That belongs to a rework of the VCO and filter, and the case stands
+in signoff/pending as crossed_vco_tuning. Every other row was met at every
+crossing.
 
 The power-down current at -40 C is below a nanoampere, which signoff took
 for a figure without its unit's prefix, so pdcurrent now declares i_pd_ua as
-printed. Most runs shared the machine with a CI run at low priority, and
-at ss_bcs_cold, ff_low_hot, sf_cold, sf_hot, fs_cold and fs_hot vco_tune and
-wakeup ran past their time-outs, so the VCO rows and wake_up are not
-measured there. The two ff and wcs crossings were run again on their own.
-The missing figures stand in signoff/pending until `make crossed` is rerun
-on an idle machine.
+printed. The first runs of vco_tune and wakeup at six crossings shared the
+machine with a CI run at low priority and ran past their time-outs. The
+table now comes from `make crossed` on commit da71706 on a machine it shared
+only with `make half-step`.
+
+Wake-up operating point at sf_cold
+----------------------------------
+
+In that run wakeup stopped at sf_cold. The power-down operating point of
+its VCO deck, which holds the bias, the VCO, the clock receiver and the
+first divider cell, failed dynamic and true gmin stepping and source
+stepping, and ngspice went on from its transient operating point, which the
+bench's log check counts as a failure. Dropping the deck's .ic on the tank
+or adding shunts of 1 TOhm did not help, and shunts of 10 GOhm on every node
+let gmin stepping complete. The VCO deck of wakeup now carries them. sf_cold
+was run again with `tclsh scripts/crossed.tcl run sf_cold` on commit
+cb98eea, and the table's sf_cold column comes from that run. The other
+columns come from da71706, whose benches differ from cb98eea only in that
+option.
 
 Loop run time
 -------------
@@ -690,14 +723,12 @@ Loop step
 ---------
 
 `make half-step` reruns loop_int at typ with a maximum step of 10 ps in
-every run of the bench. Its one run so far ended at the bench's time-out of
-60 minutes, while five fractional loop benches and the integer one at 20 ps
-ran beside it, after it had written its loop decks. Those two decks were
-then run with ngspice on their own. Their phase error was read from their
-waveforms as the bench defines it, the largest offset from each of the last
-20 REF rising edges to the nearest DIV rising edge, by a script kept outside
-the project that gives the bench's own figures for the two 20 ps runs of the
-CI run:
+every run of the bench, from the band choice to the two loop runs. Its first
+run ended at the bench's time-out of 60 minutes, while five fractional loop
+benches and the integer one at 20 ps ran beside it. It was run again on
+commit da71706, whose circuits are those of the CI run of 1a513b7, beside
+the crossed-corner runs only, and the figures below are those that the bench
+printed:
 
 .. list-table::
    :header-rows: 1
@@ -707,18 +738,23 @@ CI run:
      - Phase error, + start (ns)
      - Phase error, - start (ns)
      - phase_error_ns
-   * - 20 ps (CI run of 3304f06)
-     - +2.09, -1.98
-     - 0.112
-     - 0.964
-     - 0.964
-   * - 10 ps (decks of `make half-step`)
-     - +2.04, -1.99
-     - 0.144
-     - 0.856
-     - 0.856
+     - Target (V)
+   * - 20 ps (CI run of 1a513b7)
+     - +2.05, -1.99
+     - 0.401
+     - 0.562
+     - 0.562
+     - 0.6424
+   * - 10 ps (`make half-step` on da71706)
+     - +2.03, -1.98
+     - 0.468
+     - 0.461
+     - 0.468
+     - 0.6178
 
-The half step moved phase_error_ns by 11%, under the 20% that the plan asks
-of the loop runs' step. The trim at 10 ps put the target at 0.6105 V against
-0.6353 V at 20 ps, the trapezoidal error of about 14 MHz that trim and loop
-share. Each 10 ps loop run took about 33 minutes of CPU.
+The half step moved phase_error_ns by 17%, and each sign by 17 to 18%,
+under the 20% that the plan asks of the loop runs' step. The target moved
+by 25 mV, about 15 MHz at the local Kvco of 588 to 618 MHz/V, which is the
+trapezoidal error that trim and loop share. Each 10 ps loop run took 1528
+to 1583 s of CPU, and the bench 4280 s in all.
+
