@@ -717,7 +717,10 @@ after ngspice ends, and the benches add up the user and system CPU of the
 child (scripts/sim.tcl). In the run of `.ci/run` on commit 1a513b7 each loop
 run took 960 to 1189 s of CPU, each fractional loop bench 1584 to 1904 s in
 all and the integer one 2647 s, and `.ci/run` took 3600 s of wall time on
-8 cores.
+8 cores. In the run on commit 8ef2048, with the same circuits, each loop run
+took 1220 to 1549 s of CPU, each fractional loop bench 1834 to 2289 s and
+the integer one 3103 s, and `.ci/run` took 3817 s. The same loop decks took
+up to 30% more CPU than in the earlier run.
 
 Loop step
 ---------

@@ -17,7 +17,7 @@ This release is the whole synthesizer at transistor level. The leaf cells are xs
 
 ## Results
 
-The figures below come from a run of `.ci/run` on a clean clone of commit 1a513b7 (its build/signoff/aster_lock/spec folder), which ended SIGNOFF OPEN after 3600 s of wall time on 8 cores. Every figure is from the schematic with estimated wire loads. Noise figures are estimates from .noise, since ngspice has no periodic noise analysis. Rows that are not met stand in signoff/pending with their reasons. The integer loop runs only at typ, as its row asks. The pump's worst mismatch sample at each corner comes from a row of the project's own, pump_mismatch_corners, which draws 30 samples at every corner against a design target of 2% that leaves room for the drawn layout.
+The figures below come from a run of `.ci/run` on a clean clone of commit 8ef2048 (its build/signoff/aster_lock/spec folder), which ended SIGNOFF OPEN after 3817 s of wall time on 8 cores. Every figure is from the schematic with estimated wire loads. Noise figures are estimates from .noise, since ngspice has no periodic noise analysis. Rows that are not met stand in signoff/pending with their reasons. The integer loop runs only at typ, as its row asks. The pump's worst mismatch sample at each corner comes from a row of the project's own, pump_mismatch_corners, which draws 30 samples at every corner against a design target of 2% that leaves room for the drawn layout.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
@@ -29,7 +29,7 @@ The figures below come from a run of `.ci/run` on a clean clone of commit 1a513b
 | Local Kvco at the lock point (MHz/V) | | 589 | 689 | 795 | 577 | 537 |
 | CKO duty (%) | 45 to 55 | 51.1 | 51.9 | 51.0 | 50.2 | 50.0 |
 | Largest voltage across a VCO gate oxide (V) | at most 1.32 | 1.20 | 1.08 | 1.08 | 1.32 | 1.32 |
-| Wake-up (us) | at most 2 | 0.52 | 0.60 | 0.69 | 0.44 | 0.43 |
+| Wake-up (us) | at most 2 | 0.52 | 0.60 | 0.69 | 0.45 | 0.43 |
 | Power-down current (uA) | at most 5 |  |  |  |  | 3.82 |
 | Reset pulse of the pfd (ps) | 150 to 350 | 216 | 313 | 329 | 155 | 152 |
 | Divider miscounts with P stepping at both ends of its window (of 6) | 0 | 0 | 0 | 0 | 0 | 0 |
@@ -41,7 +41,7 @@ The figures below come from a run of `.ci/run` on a clean clone of commit 1a513b
 | Power locked to the fractional ratio (mW) | at most 11 | 6.16 |  |  |  |  |
 | VCO phase noise at 1 MHz, estimate (dBc/Hz) | stretch, at most -110 | -90.2 | -92.7 | -93.5 | -89.4 | -90.1 |
 
-The integer loop ended at most 0.562 ns off over the last 20 cycles from both start signs. The fractional loop holds 0.92 to 1.04 ns and a pull ratio of 0.02 to 0.23 over the five corners, with every divider count on the modulator's sequence. The phase-noise estimate is set by the tail gate line of the VCO, which tunes the tank through its swing (doc/design_notes.rst). The integer loop rerun at half the step (`make half-step` on da71706) ended 0.468 ns off, 17% from the 0.562 ns of the CI run, and is recorded in the design notes (Loop step). In that CI run each loop run took 960 to 1189 s of CPU, each fractional loop bench 1584 to 1904 s and the integer one 2647 s, as the benches print them (cpu_s). Each block's shortest bench at the nine crossed corners is in doc/crossed_corners.rst (`make crossed` on da71706, sf_cold again on cb98eea). Every row is met there except vco_tuning, which misses by 26.3 MHz at ff with wcs passives, 1.32 V and 125 C. The two band pins cannot cover the spread of the bands over the crossed corners with the present spans, and the case stands in signoff/pending with the rework it needs (design notes, Crossed corners).
+The integer loop ended at most 0.562 ns off over the last 20 cycles from both start signs. The fractional loop holds 0.92 to 1.04 ns and a pull ratio of 0.02 to 0.23 over the five corners, with every divider count on the modulator's sequence. The phase-noise estimate is set by the tail gate line of the VCO, which tunes the tank through its swing (doc/design_notes.rst). The integer loop rerun at half the step (`make half-step` on da71706) ended 0.468 ns off, 17% from the 0.562 ns of the CI run, and is recorded in the design notes (Loop step). In that CI run each loop run took 1220 to 1549 s of CPU, each fractional loop bench 1834 to 2289 s and the integer one 3103 s, as the benches print them (cpu_s). Each block's shortest bench at the nine crossed corners is in doc/crossed_corners.rst (`make crossed` on da71706, sf_cold again on cb98eea). Every row is met there except vco_tuning, which misses by 26.3 MHz at ff with wcs passives, 1.32 V and 125 C. The two band pins cannot cover the spread of the bands over the crossed corners with the present spans, and the case stands in signoff/pending with the rework it needs (design notes, Crossed corners).
 
 ## Ports
 
@@ -89,7 +89,7 @@ P must arrive between 0.1 ns and 20 ns after the DIV rising edge, while no cell 
 | `make half-step` | runs the integer loop at typ at half the loop benches' step and writes its figures to build/half_step.txt |
 | `make crossed` | runs each block's shortest bench at the crossed corners of corners/crossed.toml, outside CI, and writes the table doc/crossed_corners.rst |
 
-`make test` is what CI runs (.ci/run), which prints its wall time at the end. A loop run simulates the whole macro at transistor level over 1.6 us. In the run of the results above, `.ci/run` took 60 minutes on 8 cores. `make half-step` took 4280 s of CPU in its run on da71706, with its two loop runs side by side (design notes, Loop step).
+`make test` is what CI runs (.ci/run), which prints its wall time at the end. A loop run simulates the whole macro at transistor level over 1.6 us. In the run of the results above, `.ci/run` took 64 minutes on 8 cores. `make half-step` took 4280 s of CPU in its run on da71706, with its two loop runs side by side (design notes, Loop step).
 
 ## Tools
 
