@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist sim half-step crossed test unit signoff pending clean
+.PHONY: all netlist sim half-step half-step-div half-step-vco crossed test unit signoff pending clean
 # xschem runs started together can cut a netlist short
 .NOTPARALLEL:
 
@@ -29,6 +29,22 @@ sim: all
 # loop_int at typ with half the maximum step, for the convergence record
 half-step: all
 	LOOP_STEP_PS=10 signoff sim signoff/aster_lock.toml loop_int --corner typ | tee build/half_step.txt
+
+# div_ratio at one corner, then its own deck again at half the step
+CORNER ?= typ
+DIVRUN := build/signoff/aster_lock.sim.div_ratio
+half-step-div: all
+	signoff sim signoff/aster_lock.toml div_ratio --corner $(CORNER) | tee build/half_step_div_$(CORNER).txt
+	cd $(DIVRUN)/spec/div_ratio/$(CORNER) && \
+	  sed 's/^\.param step_ps=10$$/.param step_ps=5/' run.sp > half.sp && \
+	  SPICE_USERINIT_DIR=$(CURDIR)/$(DIVRUN)/spice ngspice -b half.sp > half.log 2>&1
+	grep -E '^(count_errors|first_edge_error_ns|p_early_ns|p_late_ns) ' \
+	  $(DIVRUN)/spec/div_ratio/$(CORNER)/half.log | tee -a build/half_step_div_$(CORNER).txt
+
+# vco_tune and vco_pn at one corner with half their converged step
+half-step-vco: all
+	VCO_STEP_PS=2 signoff sim signoff/aster_lock.toml vco_tune --corner $(CORNER) | tee build/half_step_vco_tune_$(CORNER).txt
+	VCO_PN_HALF=1 signoff sim signoff/aster_lock.toml vco_pn --corner $(CORNER) | tee build/half_step_vco_pn_$(CORNER).txt
 
 # each block's shortest bench at the crossed corners, outside CI
 crossed: all

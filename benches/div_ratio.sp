@@ -3,6 +3,9 @@ div_ratio: divider counts with P stepping at the ends of its arrival window
 .include $ROOT/spice/divider.spice
 
 .param fck=2.7e9 early=10p late=19.9n
+* largest time step, halved by make half-step-div for the convergence record
+.param step_ps=10
+.csparam tmax={step_ps*1e-12}
 
 vdd VDD 0 pwl(0 0 1n {vdd})
 vhalf half 0 {vdd/2}
@@ -105,14 +108,17 @@ xbp3 p3 pa3 VDD 0 sg13g2_buf_2
 xbp4 p4 pa4 VDD 0 sg13g2_buf_2
 xbp5 p5 pa5 VDD 0 sg13g2_buf_2
 
+* Trapezoidal steps of at most 10 ps. Gear at 20 ps damped the clock
+* receiver at slow_cold, which then ran at its own relaxation rate of about
+* 450 MHz and missed every count, and Gear at 5 ps cost twice the CPU.
+.option method=trap reltol=1e-3 klu
+
 .control
 set num_threads=1
 * keep the default trtol, which the XSPICE devices would lower to 1
 set xtrtol=7
 save v(div) v(p5) v(rst) v(half)
-* 5 ps steps: at 20 ps Gear damped the clock receiver at slow_cold, which
-* then ran at its own relaxation rate of about 450 MHz and missed every count
-tran 20p 276n 0 5p uic
+tran 20p 276n 0 $&tmax uic
 
 * div rising edges, one per count: d1 ends the first count after release
 meas tran trst when v(rst)=v(half) fall=1

@@ -7,29 +7,38 @@ set band_low 2400.0
 set band_high 2500.0
 set lock_point 2450.0
 
-# Settle runs at coarse steps until the channel nodes and the varactor
-# gate bias have settled after the start of the oscillation (about 100 ns
-# through the 1.36 kOhm feed), then a snapshot of their last nanosecond.
-set settle_stop 160e-9
+# Settle runs at coarse steps with VCTRL held stiff, so that the channel
+# nodes follow it within about 10 ns and the varactor gate bias sets the
+# pace (about 30 ns a time constant), then a snapshot of their last
+# nanosecond. No DC current flows in the control feed, so the converged
+# runs find the same levels behind the filter's series resistor. After
+# 80 ns the tank reads about 0.02% above its settled frequency.
+set settle_stop 80e-9
 set settle_step 20p
 
 # Converged runs restart from the snapshot. Trapezoidal steps of at most
-# 4 ps put a 2.45 GHz tank about 0.03% low. The first few ns after a
-# restart carry a small blip, so figures come from 10 ns on.
+# 4 ps put a 2.45 GHz tank about 0.03% low. The restart carries a blip of
+# about 1 MHz that is gone within 4 ns, so figures come from 4 ns on.
 set run_step 4p
 
-# optional arguments for the convergence and settling checks: the step of
-# the converged runs and the length of the settle runs
-if {[llength $argv] > 0} {
-    set run_step [lindex $argv 0]
+# VCO_STEP_PS and VCO_SETTLE_NS change them for the convergence and
+# settling records
+if {[info exists ::env(VCO_STEP_PS)]} {
+    set run_step $::env(VCO_STEP_PS)p
 }
-if {[llength $argv] > 1} {
-    set settle_stop [lindex $argv 1]
+if {[info exists ::env(VCO_SETTLE_NS)]} {
+    set settle_stop [expr {$::env(VCO_SETTLE_NS) * 1e-9}]
 }
-set run_stop 18e-9
-set read_from 10e-9
+foreach value [list [string trimright $run_step p] $settle_stop] {
+    if {![string is double -strict $value] || $value <= 0} {
+        puts stderr "vco_tune: step or settle length '$value' is not a positive number"
+        exit 1
+    }
+}
+set run_stop 12e-9
+set read_from 4e-9
 set slope_width 0.02
-set parallel 3
+set parallel 2
 
 proc fail {message} {
     puts stderr "vco_tune: $message"
@@ -96,7 +105,7 @@ proc deck {path code control kind} {
         "xvco [join $vco_nodes] vco" \
         "xind lp ln tank_inductor" \
         "vctl vcs 0 $control" \
-        "rctl vcs vctrl 1.36k" \
+        "rctl vcs vctrl [expr {$kind eq "settle" ? 1 : 1360}]" \
         "" "* output pins, clock wire, the clock receiver and the first divider cell on VDDD" \
         "xloadp outp 0 cparasitic C=50f" \
         "xloadn outn 0 cparasitic C=50f" \
@@ -116,7 +125,7 @@ proc deck {path code control kind} {
             ".control" \
             "set num_threads=1" \
             "save all" \
-            "tran $settle_step $settle_stop [expr {$settle_stop - 1e-9}]" \
+            "tran $settle_step $settle_stop [expr {$settle_stop - 1e-9}] $settle_step" \
             "set filetype=ascii" \
             "write snap.raw all" \
             "rusage all" \
@@ -160,39 +169,54 @@ proc run_decks {decks} {
     }
 }
 
-# settled, converged runs at a list of {code control}; returns one result
-# dict per point: frequency (MHz), duty, oxide, currents
-proc measure {points} {
-    global work read_from run_stop devices probes
-    set settles {}
-    set runs {}
+# settle runs at a list of {code control}; returns the settled state of each
+proc settle {points} {
+    global work
+    set decks {}
     foreach point $points {
         lassign $point code control
-        set dir [file join $work [format "b%d_%.4f" $code $control]]
+        set dir [file join $work [format "b%d_%.4f" $code $control] settle]
         file delete -force $dir
-        file mkdir [file join $dir settle] [file join $dir run]
-        deck [file join $dir settle deck.sp] $code $control settle
-        deck [file join $dir run deck.sp] $code $control run
-        lappend settles [file join $dir settle deck.sp]
-        lappend runs [file join $dir run deck.sp]
+        file mkdir $dir
+        deck [file join $dir deck.sp] $code $control settle
+        lappend decks [file join $dir deck.sp]
     }
-    run_decks $settles
-    foreach settle $settles run $runs {
+    run_decks $decks
+    set states {}
+    foreach deck $decks {
         if {[catch {
-            set raw [snapshot::read_raw [file join [file dirname $settle] snap.raw]]
-            set lines [snapshot::ic_lines [snapshot::state $raw lp xind.mid]]
+            set raw [snapshot::read_raw [file join [file dirname $deck] snap.raw]]
+            lappend states [snapshot::state $raw lp xind.mid]
         } message]} {
-            fail "$settle: $message"
+            fail "$deck: $message"
         }
-        set channel [open [file join [file dirname $run] ic.inc] w]
-        puts $channel [join $lines \n]
-        close $channel
     }
-    run_decks $runs
+    return $states
+}
+
+# converged runs, each {code control state} restarted from the state that
+# settled at its point; returns one result dict per run: frequency (MHz),
+# duty, oxide, currents
+proc converge {runs} {
+    global work read_from run_stop devices probes
+    set decks {}
+    foreach item $runs {
+        lassign $item code control state
+        set dir [file join $work [format "b%d_%.4f" $code $control] run]
+        file delete -force $dir
+        file mkdir $dir
+        set channel [open [file join $dir ic.inc] w]
+        puts $channel [join [snapshot::ic_lines $state] \n]
+        close $channel
+        deck [file join $dir deck.sp] $code $control run
+        lappend decks [file join $dir deck.sp]
+    }
+    run_decks $decks
     set results {}
-    foreach point $points run $runs {
+    foreach item $runs deck $decks {
+        lassign $item code control
         if {[catch {
-            set table [sim::read_table [file join [file dirname $run] run.txt]]
+            set table [sim::read_table [file join [file dirname $deck] run.txt]]
             set time [sim::column $table time]
             set rise [edges::crossings $time [sim::column $table vt] 0.0 rise]
             set hertz [edges::mean_frequency $rise $read_from $run_stop]
@@ -206,11 +230,11 @@ proc measure {points} {
             set ivco [edges::time_average $time [sim::column $table ivco] $read_from $run_stop]
             set ibuf [edges::time_average $time [sim::column $table ibuf] $read_from $run_stop]
         } message]} {
-            fail "band code [lindex $point 0] at [lindex $point 1] V: $message"
+            fail "band code $code at $control V: $message"
         }
         set megahertz [expr {$hertz / 1e6}]
         puts stderr [format "code %d  vctrl %.4f V  %.3f MHz  duty %.2f%%  oxide %.3f V (%s %s)  vco %.3f mA  vddb %.3f mA" \
-            {*}$point $megahertz [expr {100 * $duty}] [lindex $worst 0] [lindex $worst 1] \
+            $code $control $megahertz [expr {100 * $duty}] [lindex $worst 0] [lindex $worst 1] \
             [lindex $worst 2] [expr {1e3 * $ivco}] [expr {1e3 * $ibuf}]]
         lappend results [dict create frequency $megahertz duty $duty oxide [lindex $worst 0] \
             ivco $ivco ibuf $ibuf]
@@ -218,17 +242,18 @@ proc measure {points} {
     return $results
 }
 
-# every code at both ends of the control range
+# every code at both ends of the control range, each settled at its point
 set points {}
 foreach code {0 1 2 3} {
     foreach control [list $v_low $v_high] {
         lappend points [list $code $control]
     }
 }
+set runs [lmap point $points state [settle $points] {list {*}$point $state}]
 set oxide 0.0
 set curves [dict create]
 set margins [dict create]
-foreach point $points result [measure $points] {
+foreach point $points result [converge $runs] {
     lassign $point code control
     dict lappend curves $code $control [dict get $result frequency]
     set oxide [expr {max($oxide, [dict get $result oxide])}]
@@ -240,7 +265,6 @@ dict for {code curve} $curves {
 lassign [tuning::best_margin $margins] best best_margin
 puts stderr "best band code $best"
 
-# two inner points of the best code, then a pair 20 mV apart at the lock point
 proc best_curve {} {
     global curves best
     set controls {}
@@ -251,33 +275,56 @@ proc best_curve {} {
     }
     list $controls $frequencies
 }
-set inner {}
-foreach share {0.333 0.667} {
-    lappend inner [list $best [format %.4f [expr {$v_low + $share * ($v_high - $v_low)}]]]
+
+# Two points 20 mV apart about the lock point, each settled at its own
+# control voltage, since a restart moved by 10 mV reads the tank before the
+# varactor gate bias has followed and gives a slope about 7% steeper. The
+# first pair is centred where the chord between the ends of the best code
+# meets the lock point. Where it misses the lock point, the point nearer it
+# gets a partner 20 mV further on.
+proc measure {points} {
+    global best
+    set items [lmap control $points {list $best $control}]
+    set runs [lmap item $items state [settle $items] {list {*}$item $state}]
+    converge $runs
 }
-foreach point $inner result [measure $inner] {
-    dict lappend curves $best [lindex $point 1] [dict get $result frequency]
-    set oxide [expr {max($oxide, [dict get $result oxide])}]
+if {[catch {tuning::lock_control {*}[best_curve] $lock_point} centre]} {
+    fail $centre
 }
-for {set round 0} {$round < 2} {incr round} {
-    if {[catch {tuning::lock_control {*}[best_curve] $lock_point} vlock]} {
-        fail $vlock
-    }
-    set pair [list [list $best [format %.4f [expr {$vlock - $slope_width / 2}]]] \
-        [list $best [format %.4f [expr {$vlock + $slope_width / 2}]]]]
-    set results [measure $pair]
-    foreach point $pair result $results {
-        dict lappend curves $best [lindex $point 1] [dict get $result frequency]
+set pair [list [format %.4f [expr {$centre - $slope_width / 2}]] \
+    [format %.4f [expr {$centre + $slope_width / 2}]]]
+set results [measure $pair]
+set fresh $pair
+set fresh_results $results
+for {set round 0} {1} {incr round} {
+    foreach control $fresh result $fresh_results {
+        dict lappend curves $best $control [dict get $result frequency]
         set oxide [expr {max($oxide, [dict get $result oxide])}]
     }
     lassign $results low high
     set f_low [dict get $low frequency]
     set f_high [dict get $high frequency]
-    # a pair that does not hold the lock point is measured again about it
     if {($f_low - $lock_point) * ($f_high - $lock_point) <= 0} break
+    if {$round == 2} {
+        fail "no pair about $lock_point MHz after three rounds"
+    }
+    set below [expr {$f_low > $lock_point}]
+    set control [format %.4f [expr {$below ? [lindex $pair 0] - $slope_width : [lindex $pair 1] + $slope_width}]]
+    if {$control < $v_low || $control > $v_high} {
+        fail "the lock point lies outside the control range in code $best"
+    }
+    set fresh [list $control]
+    set fresh_results [measure $fresh]
+    if {$below} {
+        set pair [list $control [lindex $pair 0]]
+        set results [list {*}$fresh_results $low]
+    } else {
+        set pair [list [lindex $pair 1] $control]
+        set results [list $high {*}$fresh_results]
+    }
 }
 if {[catch {
-    set kvco [tuning::local_slope [lindex $pair 0 1] $f_low [lindex $pair 1 1] $f_high $slope_width]
+    set kvco [tuning::local_slope [lindex $pair 0] $f_low [lindex $pair 1] $f_high $slope_width]
     set vlock [tuning::lock_control {*}[best_curve] $lock_point]
 } message]} {
     fail $message

@@ -14,15 +14,16 @@ set clock ck
 set pump_up_source xcp.sup
 set pump_down_source xcp.sdn
 
-# PD falls at 100 ns, FS high for 0.5 us after it, PRE for 2 us
-set release 100e-9
+# PD falls at 20 ns, FS high for 0.5 us after it, PRE for 2 us
+set release 20e-9
 set fs_end [expr {$release + 0.5e-6}]
 set pre_end [expr {$release + 2.0e-6}]
 
 # The pump run holds no VCO and takes long steps. The VCO run carries the
-# tank to 1.5 us, which its tail and control line reach well before, so no
-# run has to follow the tank for the whole sequence.
-set vco_stop 1.5e-6
+# tank to 1 us after the release, 0.5 us after FS ends and at least 0.3 us
+# after the swing enters its band at every corner, so no run has to follow
+# the tank for the whole sequence.
+set vco_stop [expr {$release + 1.0e-6}]
 
 # Final values come from settled runs with PD, FS and PRE low. The gate
 # lines settle through 60 kOhm into about 47 pF (2.8 us) once FS ends, so
@@ -30,11 +31,11 @@ set vco_stop 1.5e-6
 # 0.2 us give the final currents. An operating point with PD low failed at
 # slow_cold. The vco's final swing comes from a run kicked at its operating
 # point with PD low and the filter at the level PRE leaves, over its last
-# 50 ns.
+# 50 ns. That swing holds within 0.2% from 50 ns on, against a 400 ns run.
 set pump_stop 20e-6
 set pump_final_from [expr {$pump_stop - 0.2e-6}]
-set final_stop 400e-9
-set final_from 350e-9
+set final_stop 120e-9
+set final_from 70e-9
 
 # divider clock duty at VDD/2 over windows of 5 ns, within 45 to 55%
 set duty_width 5e-9
@@ -147,36 +148,32 @@ set pump_table [sim::read_table [file join [file dirname $pump] pump.txt]]
 set pump_time [sim::column $pump_table time]
 set vpre [edges::time_average $pump_time [sim::column $pump_table vc] [expr {$pre_end - 0.1e-6}] $pre_end]
 
-set saved "v($tank_plus) v($tank_minus) v($clock)"
+# tank and divider clock of a vco run
+proc vco_control {stop} {
+    global tank_plus tank_minus clock
+    list ".control" \
+        "set num_threads=1" \
+        "save v($tank_plus) v($tank_minus) v($clock)" \
+        "tran 20p $stop" \
+        "let vt = v($tank_plus) - v($tank_minus)" \
+        "let vck = v($clock)" \
+        "set wr_singlescale" "set wr_vecnames" \
+        "wrdata vco.txt vt vck" \
+        "rusage time" \
+        ".endc"
+}
+
 # The power-down operating point of this deck failed gmin and source
 # stepping at sf_cold. Shunts of 10 GOhm on every node let it converge, and
 # their 100 pA a volt is nothing beside the bias currents.
 set vco [deck vco 1 [list {*}[vco_load] \
     ".ic v($tank_plus)=[expr {$vdd / 2 + 0.05}] v($tank_minus)=[expr {$vdd / 2 - 0.05}]" \
     ".option rshunt=1e10" \
-    ".control" \
-    "set num_threads=1" \
-    "save $saved" \
-    "tran 20p $vco_stop" \
-    "let vt = v($tank_plus) - v($tank_minus)" \
-    "let vck = v($clock)" \
-    "set wr_singlescale" "set wr_vecnames" \
-    "wrdata vco.txt vt vck" \
-    "rusage time" \
-    ".endc"]]
+    {*}[vco_control $vco_stop]]]
 set vco_final [deck vco_final 0 [list {*}[vco_load] \
     ".ic v(vf)=$vpre v(vctrl)=$vpre v(xlf.plate)=$vpre" \
     "ikick $tank_plus $tank_minus pulse(0 2m 0 20p 20p 60p 1)" \
-    ".control" \
-    "set num_threads=1" \
-    "save $saved" \
-    "tran 20p $final_stop" \
-    "let vt = v($tank_plus) - v($tank_minus)" \
-    "let vck = v($clock)" \
-    "set wr_singlescale" "set wr_vecnames" \
-    "wrdata vco.txt vt vck" \
-    "rusage time" \
-    ".endc"]]
+    {*}[vco_control $final_stop]]]
 foreach log [sim::run_all [list $vco $vco_final]] {
     cpu_of $log
 }

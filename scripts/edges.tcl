@@ -51,6 +51,29 @@ proc edges::phase_error {reference divided count} {
     return [expr {abs($worst)}]
 }
 
+# first edge that the pfd takes: a reference edge after the enable or a
+# divider edge after the release, whichever comes first
+proc edges::first_event {reference enable divided release} {
+    set first ""
+    foreach {edges after} [list $reference $enable $divided $release] {
+        foreach edge $edges {
+            if {![string is double -strict $edge]} {
+                error "edge '$edge' is not a number"
+            }
+            if {$edge > $after} {
+                if {$first eq "" || $edge < $first} {
+                    set first $edge
+                }
+                break
+            }
+        }
+    }
+    if {$first eq ""} {
+        error "no edge after the enable or the release"
+    }
+    return [expr {double($first)}]
+}
+
 # mean frequency from the crossings that fall inside a window
 proc edges::mean_frequency {crossings from to} {
     set inside {}

@@ -344,4 +344,24 @@ test entry-empty {an empty band fails} -body {
     edges::band_entry {1 2} {0.5 0.5} 0.55 0.45
 } -returnCodes error -match glob -result {band from*}
 
+test first-event-reference {a reference edge after the enable that comes before the divider} -body {
+    edges::first_event {1.05e-9 39.5e-9 78e-9} 20.2e-9 {41.0e-9 79e-9} 1e-9
+} -result 3.95e-8
+
+test first-event-divider {a divider edge after the release that comes before the reference} -body {
+    edges::first_event {1.05e-9 39.5e-9 78e-9} 20.2e-9 {38.4e-9 79e-9} 1e-9
+} -result 3.84e-8
+
+test first-event-before-enable {a reference edge before the enable is not taken} -body {
+    edges::first_event {1.05e-9 60e-9} 20.2e-9 {0.5e-9 70e-9} 1e-9
+} -result 6e-8
+
+test first-event-none {no edge after the enable or the release} -body {
+    edges::first_event {1.05e-9} 20.2e-9 {} 1e-9
+} -returnCodes error -result {no edge after the enable or the release}
+
+test first-event-garbled {a garbled edge fails} -body {
+    edges::first_event {1.05e-9 x39} 20.2e-9 {38.4e-9} 1e-9
+} -returnCodes error -match glob -result {edge 'x39' is not a number}
+
 cleanupTests
