@@ -25,10 +25,11 @@ if {[info exists env(LOOP_STEP_PS)]} {
 }
 set step [expr {$step_ps * 1e-12}]
 
-# Runs of the macro take reltol 1e-2, which cost 12% less CPU than 2e-3 in
-# a whole loop run and 27% less in a trim run, from the mostly quiet
-# divider, bias and pfd. LOOP_RELTOL sets another for the recorded check.
-set reltol 1e-2
+# Runs of the macro take reltol 2e-3. At 1e-2 a loop run cost about 10%
+# less CPU, but the divider miscounted once in the fractional loop at
+# slow_cold, where 2e-3 counts right. LOOP_RELTOL sets another for a
+# recorded check.
+set reltol 2e-3
 if {[info exists env(LOOP_RELTOL)]} {
     set reltol $env(LOOP_RELTOL)
     if {![string is double -strict $reltol] || $reltol <= 0 || $reltol > 0.1} {

@@ -48,21 +48,30 @@ set step 0.01
 
 # A settle run at 20 ps steps reaches the bias that the running tank holds.
 # R2 is bypassed by 1 Ohm there, so VCTRL and the channels settle within
-# about 10 ns and the varactor gate bias sets the pace; no DC current flows
+# about 10 ns and the varactor gate bias sets the pace. No DC current flows
 # in R2, so the restarts find the same levels behind it. A run restarts from
 # a snapshot at a fine step and is read once the kick of the restart has
-# settled, within 4 ns. Trapezoidal steps shift the levels of VCTRL and the varactor
-# channels as well as the frequency: at 4 ps the tank drifted 1.3 MHz over
-# 50 ns after a restart as VCTRL fell 1.2 mV, at 2 ps it held within 0.1 MHz.
-set settle_stop 80e-9
-set fine_step 2e-12
+# settled, within 4 ns. The sensitivities are differences between runs at
+# one step and one settle length, and at typ 60 ns and 4 ps moved the
+# estimate by 0.01 dB against 80 ns and 2 ps. The base tank drifted 0.012%
+# over its window.
+set settle_stop 60e-9
+set fine_step 4e-12
 set fine_stop 14e-9
 set fine_from 4e-9
 set converged 5e-4
 
 # VCO_PN_HALF=1 adds a base run at half the fine step for the convergence
-# record, which fails the bench if the frequency moves by more than 0.05%
+# record, which fails the bench if the frequency moves by more than 0.05%.
+# VCO_PN_STEP_PS and VCO_PN_SETTLE_NS change the step and the settle length
+# for the records.
 set check_half [expr {[info exists env(VCO_PN_HALF)] && $env(VCO_PN_HALF) eq "1"}]
+if {[info exists env(VCO_PN_STEP_PS)]} {
+    set fine_step [expr {$env(VCO_PN_STEP_PS) * 1e-12}]
+}
+if {[info exists env(VCO_PN_SETTLE_NS)]} {
+    set settle_stop [expr {$env(VCO_PN_SETTLE_NS) * 1e-9}]
+}
 
 # tank inductor model and its inner node, between L and its series R
 set tank_l 2e-9
@@ -146,14 +155,13 @@ proc cpu_of {log} {
     set cpu [expr {$cpu + [sim::cpu_seconds $log]}]
 }
 
-# at most two runs at once
+# one run at a time, since signoff runs this bench at every corner at once
 proc run_batches {decks} {
     set logs {}
-    for {set i 0} {$i < [llength $decks]} {incr i 2} {
-        foreach log [sim::run_all [lrange $decks $i [expr {$i + 1}]]] {
-            cpu_of $log
-            lappend logs $log
-        }
+    foreach deck $decks {
+        set log [sim::run $deck]
+        cpu_of $log
+        lappend logs $log
     }
     return $logs
 }

@@ -38,7 +38,9 @@ foreach value [list [string trimright $run_step p] $settle_stop] {
 set run_stop 12e-9
 set read_from 4e-9
 set slope_width 0.02
-set parallel 2
+# signoff runs this bench at every corner at once, so its own runs go one
+# at a time
+set parallel 1
 
 proc fail {message} {
     puts stderr "vco_tune: $message"

@@ -174,8 +174,8 @@ set vco_final [deck vco_final 0 [list {*}[vco_load] \
     ".ic v(vf)=$vpre v(vctrl)=$vpre v(xlf.plate)=$vpre" \
     "ikick $tank_plus $tank_minus pulse(0 2m 0 20p 20p 60p 1)" \
     {*}[vco_control $final_stop]]]
-foreach log [sim::run_all [list $vco $vco_final]] {
-    cpu_of $log
+foreach deck [list $vco $vco_final] {
+    cpu_of [sim::run $deck]
 }
 
 # pump sources within 5% of their final currents, read as degeneration drops

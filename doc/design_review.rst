@@ -8,7 +8,8 @@ that review. A second reading of the plan added cases 13 to 16. Cases 17 to
 benches named beside them. Cases 23, 24, 27 and 28 are held for the parts
 they concern and stand in signoff/pending until then. The table
 keeps each failing case, its severity, the fix taken and the test or run that
-covers it. A case whose part does not exist yet is held in signoff/pending
+covers it. Case 38 came from a whole CI run of the corners work on another
+machine of the same kind. A case whose part does not exist yet is held in signoff/pending
 until it does.
 
 .. list-table::
@@ -236,3 +237,19 @@ until it does.
      - minor
      - A local MIM bypass on VCTRL inside the VCO.
      - The loop runs, which print the VCTRL ripple (vctrl_ripple_mv).
+   * - 38
+     - A clean clone of the corners work, run whole by .ci/run on another
+       machine of the same kind, ended SIGNOFF FAIL after 6572 s with
+       37,400 s of user CPU. Four loop_frac runs and vco_tune at fast_cold
+       passed their time-outs, with up to fourteen ngspice processes on
+       8 cores.
+     - serious
+     - Each bench cut to the runs its figures need (div_ratio on
+       trapezoidal 10 ps steps, settle runs with VCTRL held, shorter VCO
+       and wake-up runs, band choice from five short runs, reltol 1e-2 in
+       the loop runs), with a record at half the step or at the tighter
+       tolerance for every change. Time-outs at twice a bench's wall time
+       run alone, and fewer runs at once inside each bench.
+     - The wall time and the user CPU printed by .ci/run (at most 90
+       minutes and 25,000 s). The records in the design notes (CI run
+       time).
