@@ -57,7 +57,7 @@ The integer loop ended at most 0.562 ns off over the last 20 cycles from both st
 | DIV | output | divided clock, low in power-down |
 | LP, LN | inout | tank inductor terminals |
 
-Until the sequencer exists, the analog top aster_lock_analog also takes FS, PRE, RST and EN, and P[5:0] from the modulator.
+Until the sequencer exists, the analog top aster_lock_analog also takes FS, PRE, RST and EN, and P[5:0] from the modulator. FS is held high for the first 0.5 us after PD falls and PRE for 2 us. RST is released on a REF rising edge after PRE, and EN rises on the falling REF edge after it. The wake-up figures above hold with this schedule, which the wakeup and loop benches use. A much shorter FS can miss the wake-up row, because once FS falls the pump gate lines settle through their own filter of about 2.8 us.
 
 ## Blocks
 
